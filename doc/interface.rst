@@ -1,0 +1,119 @@
+Block interfaces and the access cycle
+=====================================
+
+These notes fix the port orders, signal meanings and target timing that the
+blocks under ``spice/`` share. Every block is one subcircuit in one file of the
+same name.
+
+Supplies
+--------
+
+- ``VDD`` is the always-on rail. The array, the wordline clamps, the Q
+  isolation gates and the sleep logic sit on it.
+- ``VDDP`` is the periphery rail behind the PMOS header. It is pulled to
+  ``VSS`` in sleep, so every VDDP signal reads low then.
+- Every macro input enters the periphery on a gate, never on a diffusion.
+- Every PMOS on VDD that holds off a voltage in sleep has L >= 0.35 um.
+
+Port orders
+-----------
+
+Buses are expanded LSB first (``A0 A1 ... A5``).
+
+============== ==============================================================
+block          ports
+============== ==============================================================
+bitcell        BL BLB WL VDD VSS
+array          BL0..BL15 BLB0..BLB15 WL0..WL15 VDD VSS
+row_decoder    RA0..RA3 RAB0..RAB3 WLEN HOLD WL0..WL15 VDDP VDD VSS
+control        CLK CE WE A0..A5 D0..D3 HOLD IDLE RA0..RA3 RAB0..RAB3
+               CS0..CS3 PREB WLEN SAE LAT WEN DR0..DR3 VDDP VSS
+bit_slice      BL0..BL3 BLB0..BLB3 CS0..CS3 PREB SAE LAT WEN DR HOLD Q
+               VDDP VDD VSS
+power_switch   SLEEP CLK IDLE HOLD VDDP VDD VSS
+volrin         CLK CE WE A0..A5 D0..D3 Q0..Q3 SLEEP VDD VSS
+============== ==============================================================
+
+Organisation
+------------
+
+- ``A5..A2`` select the row (``RA0`` is ``A2``), ``A1..A0`` the column within
+  each group of four.
+- Bit b lives in columns 4b to 4b+3. Slice b gets array columns 4b+j on its
+  ``BLj``/``BLBj``, and ``CSj`` selects column j.
+- The stored bit is the cell node on the ``BL`` side (``q``). ``Q`` reads ``q``.
+- A write of 1 pulls ``BLB`` low, a write of 0 pulls ``BL`` low.
+
+Control signals
+---------------
+
+All are VDDP signals from ``control`` unless marked otherwise. High is active
+unless the name ends in B.
+
+========= ====================================================================
+signal    meaning
+========= ====================================================================
+RA, RAB   latched row address, true and complement
+WLEN      wordline window; the decoder raises ``WL[RA]`` while it is high
+CS[3:0]   one-hot column select, high only during an access
+PREB      low precharges and equalizes bitlines and read data lines; high
+          during an access
+SAE       read only: sense enable, from the replica column, high until the
+          access ends
+LAT       read only: output latch transparent while high, holds when low
+WEN       high during a write access, from before ``WL`` rises to after it
+          falls
+DR[3:0]   latched write data, stable while ``WEN`` is high
+IDLE      high while no access is in flight
+HOLD      from ``power_switch``, on VDD: high in sleep and while waking
+========= ====================================================================
+
+Inside each slice the selected column's clamp loads and PMOS read mux turn on
+for ``CSj`` with ``WEN`` low, the NMOS write mux for ``CSj`` with ``WEN``
+high, and the sense amplifier's triode loads for ``PREB`` high, ``SAE`` low
+and ``WEN`` low.
+
+Access cycle
+------------
+
+Inputs are captured at the rising edge of ``CLK``. The address, ``CE`` and
+``WE`` latches are transparent while ``CLK`` is low and closed while it is
+high. Data latches open only ahead of a write. A cycle with ``CE`` low does
+nothing, and at most one access runs per rising edge.
+
+Target times from the ``CLK`` edge at 50 %, tt first and ss_cold in
+parentheses:
+
+=================================================== ============ ==========
+event                                               tt           ss_cold
+=================================================== ============ ==========
+PREB, CS and WEN rise                               0.3 ns       0.5 ns
+WLEN rises                                          0.35 ns      0.6 ns
+far-end wordline at 50 %                            0.6 ns       1.0 ns
+SAE rises (read), from the replica column           1.0 ns       1.8 ns
+WLEN falls (read: at SAE; write: after the flip)    1.1 ns       1.9 ns
+LAT rises, the amplifier regenerated                1.3 ns       2.2 ns
+Q valid                                             1.8 ns       3.2 ns
+access ends: PREB, CS, SAE, LAT, WEN fall           2.5 ns       4.0 ns
+bitlines and data lines precharged                  3.5 ns       5.0 ns
+=================================================== ============ ==========
+
+The sense amplifier keeps its decision after ``SAE`` falls, so ``LAT`` may
+fall together with ``SAE``. The wordline of a write stays high at least
+0.6 ns (0.9 ns at ss_cold).
+
+Sleep
+-----
+
+- ``HOLD`` rises once ``SLEEP`` is high and ``IDLE`` shows no access in
+  flight. A short blanking window after each rising ``CLK`` edge keeps
+  ``HOLD`` from rising before ``IDLE`` has fallen for an access that this edge
+  starts.
+- While ``HOLD`` is high the wordlines are clamped low on VDD, ``WLEN`` is
+  low, precharge is on, the ``CE`` and ``WE`` latches are cleared and ``Q``
+  is held low.
+- After ``SLEEP`` falls the header turns on, weak stage first. ``HOLD`` falls
+  at the first falling ``CLK`` edge after a delay that covers the VDDP ramp
+  at the slowest corner. If ``CLK`` stays low past that delay for more than
+  half a period, ``HOLD`` falls without an edge.
+- The first access is taken at the rising edge after ``HOLD`` falls.
