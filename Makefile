@@ -1,0 +1,28 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+
+.PHONY: setup generate test signoff sim-tt clean
+
+setup: $(BIN)/pytest
+
+$(BIN)/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --no-cache-dir numpy pytest
+
+generate:
+	$(BIN)/python spice/gen_array.py
+	$(BIN)/python benches/gen_decks.py
+
+test: setup
+	$(BIN)/python -m pytest -q tests
+
+signoff: setup generate
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff run signoff/volrin.toml
+
+# One bench at the typical corner, e.g. make sim-tt BENCH=read
+sim-tt: setup
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/volrin.toml $(BENCH) --corner tt
+
+clean:
+	rm -rf build $(VENV)

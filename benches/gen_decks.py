@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+"""Types out the whole-macro testbench decks of benches/ from benches/stimulus.py."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import stimulus as st  # noqa: E402
+from stimulus import Cycle, Program, Sleep, address  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+Q_SAMPLE_BEFORE_NS = 0.2
+MARCH_CELL_CHECKS = {"pass1": 34, "pass2": 66}  # cycle before which the cells are read
+CELL_SAMPLE_BEFORE_NS = 0.3
+WORD_EVEN = 0b0101
+WORD_ODD = 0b1010
+
+
+# PROGRAMS
+
+def march_program():
+    """Checkerboard and inverse over 16 addresses, row k at mux position k mod 4."""
+    idle = [Cycle(), Cycle()]
+    keys = list(range(16))
+
+    def word(k, inverse):
+        value = WORD_EVEN if k % 2 == 0 else WORD_ODD
+        return value ^ 0b1111 if inverse else value
+
+    cycles = list(idle)
+    for inverse in (False, True):
+        cycles += [Cycle(ce=True, we=True, address=address(k, k % 4), data=word(k, inverse)) for k in keys]
+        cycles += [Cycle(ce=True, address=address(k, k % 4)) for k in keys]
+    cycles.append(Cycle())
+    return Program(cycles)
+
+
+def read_program():
+    """Write-then-read pairs at rows 0 and 15, columns 0 and 3; every Q switches."""
+    top_left, bottom_left = address(0, 0), address(15, 0)
+    top_right, bottom_right = address(0, 3), address(15, 3)
+    cycles = [
+        Cycle(), Cycle(),
+        Cycle(ce=True, address=bottom_right),
+        Cycle(ce=True, we=True, address=bottom_left, data=WORD_ODD),
+        Cycle(ce=True, address=top_left),
+        Cycle(ce=True, we=True, address=top_left, data=WORD_EVEN),
+        Cycle(ce=True, address=bottom_left),
+        Cycle(ce=True, we=True, address=bottom_right, data=WORD_ODD),
+        Cycle(ce=True, address=top_right),
+        Cycle(ce=True, we=True, address=top_right, data=WORD_EVEN),
+        Cycle(ce=True, address=bottom_right),
+        Cycle(),
+    ]
+    presets = {bottom_right: WORD_ODD, top_left: WORD_EVEN, top_right: WORD_EVEN}
+    return Program(cycles, presets=presets)
+
+
+def write_program():
+    """The four corner addresses written with one polarity, then the other."""
+    targets = [address(0, 0), address(0, 3), address(15, 0), address(15, 3)]
+    words = [WORD_EVEN, WORD_ODD, WORD_EVEN, WORD_ODD]
+    cycles = [Cycle(), Cycle()]
+    for flip in (0, 0b1111):
+        cycles += [Cycle(ce=True, we=True, address=a, data=w ^ flip) for a, w in zip(targets, words)]
+    cycles.append(Cycle())
+    return Program(cycles)
+
+
+def energy_program():
+    """One warm-up read, then four reads alternating two complementary words.
+
+    Inputs change once a cycle here, as in use, and not twice as in the
+    window of the timing testbenches.
+    """
+    first, second = address(0, 0), address(15, 3)
+    cycles = [Cycle(), Cycle()]
+    cycles += [Cycle(ce=True, address=a) for a in (second, first, second, first, second)]
+    cycles.append(Cycle())
+    return Program(cycles, presets={first: WORD_EVEN, second: WORD_ODD}, windowed=False)
+
+
+WAKE_SLEEP_NS = 1000.0
+WAKE_READS = 6
+WAKE_RESTART_NS = 25.0
+
+
+def wake_program():
+    """Three sleeps from the stored word checkerboard, each entered right after a write.
+
+    The first enters 0.4 ns after the write's edge and wakes early in the high
+    phase; the second enters at the end of the SLEEP hold window and wakes in
+    the low phase; the third rises at the start of the setup window, so the
+    write at that edge is ignored, and wakes with the clock stopped low.
+    """
+    reads = (address(0, 0), address(0, 1))
+    cases = [
+        dict(write=address(7, 2), entry_ns=0.4, release_ns=1.0, stop=False, taken=True),
+        dict(write=address(8, 1), entry_ns=st.SLEEP_HOLD_NS, release_ns=6.0, stop=False, taken=True),
+        dict(write=address(9, 3), entry_ns=-st.SLEEP_SETUP_NS, release_ns=None, stop=True, taken=False),
+    ]
+    cycles = [Cycle(), Cycle()]
+    sleeps = []
+    program = Program(cycles, sleeps=sleeps, background=st.word_checkerboard)
+    segments = []
+    sleep_cycles = int(WAKE_SLEEP_NS / st.PERIOD_NS)
+    for case in cases:
+        word = st.word_checkerboard_word(case["write"]) ^ 0b1111
+        write_index = len(cycles)
+        cycles.append(Cycle(ce=True, we=True, address=case["write"], data=word, taken=case["taken"]))
+        rise = program.edge(write_index) + case["entry_ns"]
+        cycles += [Cycle(taken=False) for _ in range(sleep_cycles)]
+        release_index = len(cycles)
+        if case["stop"]:
+            restart_index = release_index + int(WAKE_RESTART_NS / st.PERIOD_NS)
+            fall = program.edge(restart_index) - WAKE_RESTART_NS
+            stop = program.edge(write_index) + st.PERIOD_NS
+            sleeps.append(Sleep(rise, fall, clock_stop_ns=stop, clock_restart_ns=program.edge(restart_index)))
+            cycles += [Cycle(ce=True, address=reads[0], taken=False)
+                       for _ in range(restart_index - release_index)]
+            first_read = restart_index
+        else:
+            fall = program.edge(release_index - 1) + case["release_ns"]
+            sleeps.append(Sleep(rise, fall))
+            first_read = release_index
+        for index in range(WAKE_READS):
+            cycles.append(Cycle(ce=True, address=reads[(index + 1) % 2]))
+        segments.append(dict(release_ns=fall, first_read=first_read, last_read=len(cycles) - 1))
+        cycles.append(Cycle())
+    cycles.append(Cycle())
+    return program, segments
+
+
+def leak_program():
+    """One idle cycle, then a 1 us sleep with the clock low and the inputs static."""
+    program = Program([Cycle()], background=st.word_checkerboard)
+    rise = program.edge(0) + st.PERIOD_NS / 2 + 1.0
+    program.sleeps.append(Sleep(rise, rise + 2 * LEAK_SLEEP_NS))
+    return program, rise
+
+
+LEAK_SLEEP_NS = 1000.0
+LEAK_WINDOW_NS = 100.0
+
+
+# DECKS
+
+def saves(nodes):
+    lines = []
+    chunk = []
+    for node in nodes:
+        chunk.append(f"v({node})")
+        if len(chunk) == 8:
+            lines.append(".save " + " ".join(chunk))
+            chunk = []
+    if chunk:
+        lines.append(".save " + " ".join(chunk))
+    return lines
+
+
+def all_cell_nodes():
+    return [st.cell_node(row, column, side)
+            for row in range(st.ROWS) for column in range(st.COLUMNS) for side in ("q", "qb")]
+
+
+def cell_samples(tag, time_ns, step_ns):
+    lines = []
+    for row in range(st.ROWS):
+        for column in range(st.COLUMNS):
+            for side in ("q", "qb"):
+                name = f"cell_{tag}_{row}_{column}_{side}"
+                lines += st.sample_lines(name, f"v({st.cell_node(row, column, side)})", time_ns, step_ns)
+    return lines
+
+
+def deck(title, program, control, saved, cells=None):
+    lines = st.header(title)
+    lines.append("")
+    lines += st.input_sources(program)
+    lines.append("")
+    lines += st.initial_conditions(cells or st.initial_cells(program))
+    lines.append("")
+    lines += saves(saved)
+    lines.append("")
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines += control
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def march_deck():
+    program = march_program()
+    step = 0.05
+    stop = program.end_ns - st.PERIOD_NS + 1.0
+    control = transient(step, stop, 0.2)
+    for index, cycle in enumerate(program.cycles):
+        if cycle.ce and not cycle.we:
+            at = program.edge(index + 1) - Q_SAMPLE_BEFORE_NS
+            for bit in range(st.BITS):
+                control += st.sample_lines(f"q_{index}_{bit}", f"v(Q{bit})", at, step)
+    for tag, index in MARCH_CELL_CHECKS.items():
+        control += cell_samples(tag, program.edge(index) - CELL_SAMPLE_BEFORE_NS, step)
+    saved = ["CLK"] + [f"Q{bit}" for bit in range(st.BITS)] + all_cell_nodes()
+    return deck("Volrin march testbench: checkerboard and inverse at 100 MHz", program, control, saved)
+
+
+def transient(step, stop, largest):
+    """A transient with its own largest inner step, its saved vectors then put on a grid of step.
+
+    ngspice takes tstep as the largest inner step unless tmax is given, which
+    would tie the run time to the output grid. The interp option is not used
+    because with tmax above tstep it returned a buffer output of several
+    hundred volts.
+    """
+    return [f"tran {step}n {stop:.1f}n 0 {largest}n", "linearize"]
+
+
+def waveform_control(step, stop, file, vectors, largest=0.2):
+    return transient(step, stop, largest) + [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata " + file + " " + " ".join(vectors),
+    ]
+
+
+def read_deck():
+    program = read_program()
+    vectors = ["v(CLK)"] + [f"v(Q{bit})" for bit in range(st.BITS)]
+    control = waveform_control(0.005, program.end_ns - st.PERIOD_NS + 1.0, "read.txt", vectors)
+    saved = ["CLK"] + [f"Q{bit}" for bit in range(st.BITS)]
+    return deck("Volrin read testbench: write-then-read pairs at the array corners", program, control, saved)
+
+
+def write_deck():
+    program = write_program()
+    rows = sorted({cycle.row for cycle in program.cycles if cycle.ce})
+    nodes = [f"xm.WL{row}" for row in rows]
+    for cycle in program.cycles[2:6]:
+        for bit in range(st.BITS):
+            column = st.array_column(bit, cycle.column)
+            nodes += [st.cell_node(cycle.row, column, "q"), st.cell_node(cycle.row, column, "qb")]
+    vectors = ["v(CLK)"] + [f"v({node})" for node in nodes]
+    control = waveform_control(0.005, program.end_ns - st.PERIOD_NS + 1.0, "write.txt", vectors)
+    return deck("Volrin write testbench: corner addresses, both polarities", program, control, ["CLK"] + nodes)
+
+
+def energy_deck():
+    program = energy_program()
+    nodes = ["CLK", "xm.VDDP", "vdd_macro", "xm.VDDP_CONTROL", "xm.VDDP_DECODER", "xm.VDD_ARRAY"]
+    nodes += [f"xm.VDDP_SLICE{bit}" for bit in range(st.BITS)]
+    nodes += [f"xm.VDD_SLICE{bit}" for bit in range(st.BITS)]
+    vectors = ["v(CLK)", "i(vsupply)"] + [f"v({node})" for node in nodes[1:]]
+    control = waveform_control(0.005, program.end_ns - st.PERIOD_NS + 1.0, "energy.txt", vectors)
+    lines = deck("Volrin read energy testbench", program, control, nodes)
+    return lines.replace(".save v(CLK)", ".save i(vsupply) v(CLK)", 1)
+
+
+def wake_deck():
+    program, segments = wake_program()
+    step = 0.02
+    stop = program.end_ns - st.PERIOD_NS + 1.0
+    vectors = ["v(CLK)", "v(SLEEP)", "v(xm.HOLD)"] + [f"v(Q{bit})" for bit in range(st.BITS)]
+    control = waveform_control(step, stop, "wake.txt", vectors, largest=0.5)
+    for number, segment in enumerate(segments):
+        at = program.edge(segment["last_read"] + 1) - CELL_SAMPLE_BEFORE_NS
+        control += cell_samples(f"wake{number}", at, step)
+    saved = ["CLK", "SLEEP", "xm.HOLD"] + [f"Q{bit}" for bit in range(st.BITS)] + all_cell_nodes()
+    return deck("Volrin wake testbench: three sleeps, entered after a write", program, control, saved)
+
+
+def leak_deck():
+    program, rise = leak_program()
+    stop = rise + LEAK_SLEEP_NS
+    vectors = ["i(vsupply)", "i(vdrive)"]
+    control = waveform_control(0.5, stop, "leak.txt", vectors, largest=2.0)
+    lines = deck("Volrin retention leakage testbench: 1 us of sleep", program, control, [])
+    return lines.replace("\n.control", "\n.save i(vsupply) i(vdrive)\n.control", 1)
+
+
+DECKS = {
+    "march.sp": march_deck,
+    "read.sp": read_deck,
+    "write.sp": write_deck,
+    "energy.sp": energy_deck,
+    "wake.sp": wake_deck,
+    "leak.sp": leak_deck,
+}
+
+
+def main(folder=HERE):
+    for name, build in DECKS.items():
+        with open(os.path.join(folder, name), "w") as stream:
+            stream.write(build())
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -1,0 +1,252 @@
+"""Stimulus, expected data and common deck text for the whole-macro testbenches."""
+from dataclasses import dataclass, field
+
+ROWS = 16
+COLUMNS = 16
+BITS = 4
+PERIOD_NS = 10.0
+EDGE_NS = 0.1  # source edges ahead of the kit buffers
+FIRST_EDGE_NS = 10.0
+
+# INPUT WINDOW
+# Inputs hold their value only from SETUP_NS before a rising CLK edge to
+# HOLD_NS after it, and the complement otherwise.
+SETUP_NS = 1.0
+HOLD_NS = 0.5
+
+# SLEEP must not rise from SLEEP_SETUP_NS before a rising CLK edge to
+# SLEEP_HOLD_NS after it.
+SLEEP_SETUP_NS = 1.0
+SLEEP_HOLD_NS = 0.1
+
+SLICE_INSTANCES = [f"xslice{b}" for b in range(BITS)]
+
+
+@dataclass
+class Cycle:
+    """One clock cycle: an access, or nothing when ce is False."""
+    ce: bool = False
+    we: bool = False
+    address: int = 0
+    data: int = 0
+    taken: bool = True  # False where the macro must ignore the access (asleep)
+
+    @property
+    def row(self):
+        return self.address >> 2
+
+    @property
+    def column(self):
+        return self.address & 3
+
+
+@dataclass
+class Sleep:
+    """SLEEP rises at rise_ns and falls at fall_ns; the clock may stop in between."""
+    rise_ns: float
+    fall_ns: float
+    clock_stop_ns: float = None
+    clock_restart_ns: float = None
+
+
+@dataclass
+class Program:
+    cycles: list
+    sleeps: list = field(default_factory=list)
+    first_edge_ns: float = FIRST_EDGE_NS
+    presets: dict = field(default_factory=dict)  # address -> word held by .ic
+    background: object = None  # (row, column) -> value of cells never written
+    windowed: bool = True  # inputs inverted outside their setup and hold window
+
+    def edge(self, index):
+        return self.first_edge_ns + index * PERIOD_NS
+
+    @property
+    def end_ns(self):
+        return self.edge(len(self.cycles))
+
+
+def address(row, column):
+    return (row << 2) | column
+
+
+def array_column(bit, column):
+    return BITS * bit + column
+
+
+def word_bits(word):
+    return [(word >> bit) & 1 for bit in range(BITS)]
+
+
+def checkerboard(row, column):
+    """Row-plus-column checkerboard of cells that the testbench never writes."""
+    return (row + column) & 1
+
+
+def word_checkerboard_word(address_value):
+    """0101 at addresses whose row plus column is even, 1010 at the others."""
+    row, column = address_value >> 2, address_value & 3
+    return 0b0101 if (row + column) % 2 == 0 else 0b1010
+
+
+def word_checkerboard(row, array_col):
+    """Cell value of the word checkerboard, so that neighbouring words and bits differ."""
+    bit, column = divmod(array_col, BITS)
+    return (word_checkerboard_word(address(row, column)) >> bit) & 1
+
+
+# CELL STATE
+
+def initial_cells(program):
+    """Cell values by .ic: complement of the first written value, else the checkerboard."""
+    background = program.background or checkerboard
+    cells = {(row, column): background(row, column)
+             for row in range(ROWS) for column in range(COLUMNS)}
+    seen = set(program.presets)
+    for cycle in program.cycles:
+        if not (cycle.ce and cycle.we) or cycle.address in seen:
+            continue
+        seen.add(cycle.address)
+        for bit, value in enumerate(word_bits(cycle.data)):
+            cells[(cycle.row, array_column(bit, cycle.column))] = 1 - value
+    for address_value, word in program.presets.items():
+        for bit, value in enumerate(word_bits(word)):
+            cells[(address_value >> 2, array_column(bit, address_value & 3))] = value
+    return cells
+
+
+def apply(cells, cycle):
+    """Cell values after one cycle, and the word that a read returns."""
+    if not (cycle.ce and cycle.taken):
+        return cells, None
+    if cycle.we:
+        cells = dict(cells)
+        for bit, value in enumerate(word_bits(cycle.data)):
+            cells[(cycle.row, array_column(bit, cycle.column))] = value
+        return cells, None
+    word = sum(cells[(cycle.row, array_column(bit, cycle.column))] << bit for bit in range(BITS))
+    return cells, word
+
+
+def cell_node(row, column, side):
+    return f"xm.xarray.xr{row}c{column}.{side}"
+
+
+# SOURCES
+
+def _pwl(points, per_line=8):
+    """PWL text from (time_ns, level) pairs; level is 0 or 1, scaled to vdd."""
+    body = [f"{time:.4f}n {'{vdd}' if level else '0'}" for time, level in points]
+    rows = [" ".join(body[start:start + per_line]) for start in range(0, len(body), per_line)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def _steps(initial, changes):
+    """Points of a signal that starts at initial and steps at each (time_ns, level)."""
+    points = [(0.0, initial)]
+    level = initial
+    for time, new in sorted(changes):
+        if new == level:
+            continue
+        points.append((time - EDGE_NS / 2, level))
+        points.append((time + EDGE_NS / 2, new))
+        level = new
+    return points
+
+
+def clock_changes(program):
+    """Rising edges at each cycle's edge, falling at mid-period; stops during a sleep that says so."""
+    changes = []
+    stops = [(s.clock_stop_ns, s.clock_restart_ns) for s in program.sleeps if s.clock_stop_ns is not None]
+    for index in range(len(program.cycles) + 1):
+        rise = program.edge(index)
+        fall = rise + PERIOD_NS / 2
+        if any(start <= rise < end for start, end in stops):
+            continue
+        changes.append((rise, 1))
+        changes.append((fall, 0))
+    return changes
+
+
+def windowed_changes(program, value_of):
+    """Value in the window around each edge, and its complement between windows.
+
+    Without the window each value is simply held from SETUP_NS before its
+    edge to SETUP_NS before the next one.
+    """
+    changes = []
+    for index, cycle in enumerate(program.cycles):
+        edge = program.edge(index)
+        value = value_of(cycle)
+        changes.append((edge - SETUP_NS, value))
+        if program.windowed:
+            changes.append((edge + HOLD_NS, 1 - value))
+    first = 1 - value_of(program.cycles[0])
+    return first, changes
+
+
+def input_sources(program):
+    """PWL sources and kit buffers for every macro input."""
+    signals = {}
+    signals["CE"] = windowed_changes(program, lambda c: int(c.ce))
+    signals["WE"] = windowed_changes(program, lambda c: int(c.we))
+    for bit in range(6):
+        signals[f"A{bit}"] = windowed_changes(program, lambda c, b=bit: (c.address >> b) & 1)
+    for bit in range(BITS):
+        signals[f"D{bit}"] = windowed_changes(program, lambda c, b=bit: (c.data >> b) & 1)
+    signals["CLK"] = (0, clock_changes(program))
+    sleep_changes = []
+    for sleep in program.sleeps:
+        sleep_changes += [(sleep.rise_ns, 1), (sleep.fall_ns, 0)]
+    signals["SLEEP"] = (0, sleep_changes)
+
+    lines = ["* INPUT DRIVERS"]
+    for name, (initial, changes) in signals.items():
+        source = name.lower() + "_source"
+        lines.append(f"v{name.lower()} {source} 0 {_pwl(_steps(initial, changes))}")
+        lines.append(f"xdrive_{name.lower()} {source} 0 0 vdrive vdrive {name} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+# DECK TEXT
+
+MACRO_PORTS = ("CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 SLEEP vdd_macro 0")
+
+
+def header(title):
+    return [
+        f"* {title}",
+        "* Generated by benches/gen_decks.py from benches/stimulus.py; edit those, not this file.",
+        ".include spice/array.spice",
+        ".include spice/bit_slice.spice",
+        ".include spice/volrin.spice",
+        ".option klu",
+        ".csparam vsup={vdd}",
+        "",
+        "* SUPPLIES",
+        "vsupply vdd_pin 0 {vdd}",
+        "rsupply vdd_pin vdd_macro 1",
+        "vdrive vdrive 0 {vdd}",
+        "",
+        "* MACRO AND OUTPUT LOADS",
+        f"xm {MACRO_PORTS} volrin",
+    ] + [
+        line for bit in range(BITS) for line in (
+            f"xload{bit} Q{bit} 0 0 vdrive vdrive qload{bit} sky130_fd_sc_hd__inv_4",
+            f"cwire{bit} Q{bit} 0 10f",
+        )
+    ]
+
+
+def initial_conditions(cells):
+    lines = ["* CELLS"]
+    for (row, column), value in sorted(cells.items()):
+        high, low = ("q", "qb") if value else ("qb", "q")
+        lines.append(f".ic v({cell_node(row, column, high)})={{vdd}} v({cell_node(row, column, low)})=0")
+    return lines
+
+
+def sample_lines(name, vector, time_ns, step_ns):
+    """Echo one value of a linearized vector as 'sample NAME VALUE'."""
+    index = int(round(time_ns / step_ns))
+    return [f"let s = {vector}[{index}]", f"echo sample {name} $&s"]

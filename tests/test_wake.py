@@ -1,0 +1,75 @@
+import pytest
+
+import measure
+import stimulus as st
+from gen_decks import wake_program
+from wake import expected_states, retained, wake_time
+from waveforms import grid, levels
+
+VDD = 1.8
+ACCESS_NS = 2.0
+
+
+def wake_table(taken_after):
+    """SLEEP as programmed, Q right from the read that taken_after[n] cycles follow each release."""
+    program, segments = wake_program()
+    words, _ = expected_states(program)
+    time = grid(program.end_ns, 0.02)
+    sleep = []
+    for item in program.sleeps:
+        sleep += [(item.rise_ns, 1), (item.fall_ns, 0)]
+    table = {"time": time, "v(sleep)": levels(time, 0, sleep, VDD)}
+    changes = {bit: [] for bit in range(st.BITS)}
+    for segment, delay in zip(segments, taken_after):
+        for index in range(segment["first_read"] + delay, segment["last_read"] + 1):
+            if index in words:
+                for bit in range(st.BITS):
+                    changes[bit].append((program.edge(index) + ACCESS_NS, (words[index] >> bit) & 1))
+        changes_end = program.edge(segment["last_read"] + 1) + 0.5
+        for bit in range(st.BITS):
+            changes[bit].append((changes_end, 0))
+    for bit in range(st.BITS):
+        table[f"v(q{bit})"] = levels(time, 0, changes[bit], VDD)
+    return program, segments, words, table
+
+
+def test_wake_counts_from_release_to_the_first_read_that_stays_right():
+    program, segments, words, table = wake_table([1, 2, 0])
+    for segment, delay in zip(segments, [1, 2, 0]):
+        expected = program.edge(segment["first_read"] + delay) + ACCESS_NS - segment["release_ns"]
+        assert wake_time(table, program, segment, words, VDD) == pytest.approx(expected, abs=0.02)
+
+
+def test_a_later_wrong_read_moves_the_count_on():
+    program, segments, words, table = wake_table([1, 1, 1])
+    segment = segments[0]
+    bad = segment["first_read"] + 3
+    sample = program.edge(bad + 1) - 0.2
+    table["v(q0)"] = table["v(q0)"].copy()
+    table["v(q0)"][abs(table["time"] - sample) < 0.3] = VDD - table["v(q0)"][abs(table["time"] - sample) < 0.3]
+    expected = program.edge(bad + 1) + ACCESS_NS - segment["release_ns"]
+    assert wake_time(table, program, segment, words, VDD) == pytest.approx(expected, abs=0.05)
+
+
+def test_no_correct_read_fails():
+    program, segments, words, table = wake_table([1, 1, 1])
+    for bit in range(st.BITS):
+        table[f"v(q{bit})"] = 0 * table["time"]
+    with pytest.raises(measure.MeasureError):
+        wake_time(table, program, segments[0], words, VDD)
+
+
+def test_retained_counts_cells_with_both_nodes_right():
+    program, segments = wake_program()
+    _, states = expected_states(program)
+    cells = states[segments[0]["last_read"] + 1]
+    samples = {}
+    for (row, column), value in cells.items():
+        samples[f"cell_wake0_{row}_{column}_q"] = VDD * value
+        samples[f"cell_wake0_{row}_{column}_qb"] = VDD * (1 - value)
+    assert retained(samples, "wake0", cells, VDD) == 256
+    samples["cell_wake0_2_3_qb"] = samples["cell_wake0_2_3_q"]
+    assert retained(samples, "wake0", cells, VDD) == 255
+    del samples["cell_wake0_0_0_q"]
+    with pytest.raises(measure.MeasureError):
+        retained(samples, "wake0", cells, VDD)
