@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 
-.PHONY: setup generate test signoff sim-tt clean
+.PHONY: setup generate test signoff sim-tt block clean
 
 setup: $(BIN)/pytest
 
@@ -23,6 +23,11 @@ signoff: setup generate
 # One bench at the typical corner, e.g. make sim-tt BENCH=read
 sim-tt: setup
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/volrin.toml $(BENCH) --corner tt
+
+# One block testbench at one corner, e.g. make block BENCH=slice CORNER=ss_cold
+CORNER ?= tt
+block: setup
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER) --out build/blocks/$(BENCH)_$(CORNER)
 
 clean:
 	rm -rf build $(VENV)

@@ -16,7 +16,7 @@ HOLD_NS = 0.5
 
 # SLEEP must not rise from SLEEP_SETUP_NS before a rising CLK edge to
 # SLEEP_HOLD_NS after it.
-SLEEP_SETUP_NS = 1.0
+SLEEP_SETUP_NS = 1.5
 SLEEP_HOLD_NS = 0.1
 
 SLICE_INSTANCES = [f"xslice{b}" for b in range(BITS)]

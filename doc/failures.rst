@@ -16,3 +16,27 @@ Testbenches
   5 s per simulated ns, because ngspice takes tstep as the largest inner step
   when tmax is not given. Every transient now gives its own tmax (0.2 ns in
   the access testbenches).
+
+Power switch
+------------
+
+- **Delays far too long.** The first wake delay came out at 12 to 15 ns and
+  the blanking window at 2.4 to 2.9 ns. The parasitic capacitance of the
+  L = 4 um devices and of the next gate had been underestimated. The delay
+  capacitors were resized from the simulated delays.
+- **Blanking window halved at ss_cold.** Moving the long device of the
+  blanking stage from CLK to SLEEP cut the window from 1.48 to 0.79 ns,
+  because on CLK that device drew its channel charge from the slow node at
+  each edge. The stage's capacitor was enlarged to W 1 um, L 1 um.
+- **Stopped-clock release late at ss and 105 C.** HOLD fell after 25.2 ns,
+  on the restarted edge, because the long-channel delays are slowest at ss
+  hot rather than at ss_cold. The low-time detector and the wake delay were
+  shortened, which gives 22.6 ns there.
+- **Slow entry with the clock stopped.** HOLD took 1.57 ns to rise at
+  ss_cold, which widened the SLEEP window. The L = 0.35 um pull-ups on the
+  latch node and the HOLD driver were too weak. The latch's set pull-up was
+  widened to 3.36 um and the HOLD driver to 24 um, which gives 0.82 ns.
+- **HOLD rising while IDLE is low.** With SLEEP 0.18 ns before a rising edge
+  the HOLD latch went metastable and resolved after the access had started.
+  This is inherent to an asynchronous request near the edge, so it is a
+  timing rule for SLEEP rather than a circuit fix.
