@@ -11,6 +11,9 @@ Rvdd sup vdd 1
 Vdrv vdrv 0 {vdd}
 
 * INPUT DRIVERS
+* Edges every 10 ns from 5 ns: write 3.1, read 3.1, write 12.2, read 0.0, read 15.3, CE low,
+* write 15.0, read 5.2, a read and a write under HOLD, read 10.1, write 6.3, read 6.3.
+* Then address setup and hold with CE low, and CE setup and hold on reads of row 1.
 Vclk clk_s 0 pwl(0.0000n 0 5.0000n 0 5.1000n {vdd} 10.0000n {vdd} 10.1000n 0 15.0000n 0 15.1000n {vdd} 20.0000n {vdd} 20.1000n 0 25.0000n 0 25.1000n {vdd} 30.0000n {vdd} 30.1000n 0 35.0000n 0 35.1000n {vdd} 40.0000n {vdd} 40.1000n 0 45.0000n 0 45.1000n {vdd} 50.0000n {vdd} 50.1000n 0 55.0000n 0 55.1000n {vdd} 60.0000n {vdd} 60.1000n 0 65.0000n 0 65.1000n {vdd} 70.0000n {vdd} 70.1000n 0 75.0000n 0 75.1000n {vdd} 80.0000n {vdd} 80.1000n 0 85.0000n 0 85.1000n {vdd} 90.0000n {vdd} 90.1000n 0 95.0000n 0 95.1000n {vdd} 100.0000n {vdd} 100.1000n 0 105.0000n 0 105.1000n {vdd} 110.0000n {vdd} 110.1000n 0 115.0000n 0 115.1000n {vdd} 120.0000n {vdd} 120.1000n 0 125.0000n 0 125.1000n {vdd} 130.0000n {vdd} 130.1000n 0 135.0000n 0 135.1000n {vdd} 140.0000n {vdd} 140.1000n 0 145.0000n 0 145.1000n {vdd} 150.0000n {vdd} 150.1000n 0 155.0000n 0 155.1000n {vdd} 160.0000n {vdd} 160.1000n 0 165.0000n 0 165.1000n {vdd} 170.0000n {vdd} 170.1000n 0 175.0000n 0 175.1000n {vdd} 180.0000n {vdd} 180.1000n 0 185.0000n 0 185.1000n {vdd} 190.0000n {vdd} 190.1000n 0 195.0000n 0 195.1000n {vdd} 200.0000n {vdd} 200.1000n 0 205.0000n 0 205.1000n {vdd} 210.0000n {vdd} 210.1000n 0 215.0000n 0 215.1000n {vdd} 220.0000n {vdd} 220.1000n 0 225.0000n 0 225.1000n {vdd} 230.0000n {vdd} 230.1000n 0 235.0000n 0 235.1000n {vdd} 240.0000n {vdd} 240.1000n 0 245.0000n 0 245.1000n {vdd} 250.0000n {vdd} 250.1000n 0 255.0000n 0 255.1000n {vdd} 260.0000n {vdd} 260.1000n 0 265.0000n 0 265.1000n {vdd} 270.0000n {vdd} 270.1000n 0 275.0000n 0 275.1000n {vdd} 280.0000n {vdd} 280.1000n 0)
 Xbclk clk_s 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 Vce ce_s 0 pwl(0.0000n 0 2.5000n 0 2.6000n {vdd} 52.5000n {vdd} 52.6000n 0 62.5000n 0 62.6000n {vdd} 132.5000n {vdd} 132.6000n 0 174.8500n 0 174.9500n {vdd} 182.5000n {vdd} 182.6000n 0 184.9000n 0 185.0000n {vdd} 192.5000n {vdd} 192.6000n 0 194.9500n 0 195.0500n {vdd} 202.5000n {vdd} 202.6000n 0 205.0000n 0 205.1000n {vdd} 212.5000n {vdd} 212.6000n 0 215.0500n 0 215.1500n {vdd} 224.9000n {vdd} 225.0000n 0 232.5000n 0 232.6000n {vdd} 234.9500n {vdd} 235.0500n 0 242.5000n 0 242.6000n {vdd} 245.0000n {vdd} 245.1000n 0 252.5000n 0 252.6000n {vdd} 255.0500n {vdd} 255.1500n 0 262.5000n 0 262.6000n {vdd} 265.1000n {vdd} 265.2000n 0)
@@ -121,7 +124,7 @@ Xpblb15 blb15 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 
 .control
 set num_threads=1
-save clk preb wlen sae lat wen idle cs0 cs1 cs2 cs3 ra0 ra1 ra2 ra3 xc.al0 xc.al1 xc.act wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+save clk preb wlen sae lat wen idle dr0 dr1 dr2 dr3 cs0 cs1 cs2 cs3 ra0 ra1 ra2 ra3 xc.al0 xc.al1 xc.act wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 run
 let vh = vsup/2
 
@@ -131,6 +134,7 @@ compose taken values 1 1 1 1 1 0 1 1 0 0 1 1 1
 compose write values 1 0 1 0 0 0 1 0 0 1 0 1 0
 compose row values 3 3 12 0 15 7 15 5 9 9 10 6 6
 compose col values 1 1 2 0 3 2 0 2 1 1 1 3 3
+compose dall values 0 1 0 1 0 0 0 0 1 0 1 0 0 0 0 0 0 0 0 0 1 1 1 1 0 0 1 1 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 1 1 0 0 0 0 0 0
 let wrong = 0
 let multi = 0
 let badidle = 0
@@ -155,6 +159,9 @@ let wlr_max = 0
 let wlw_min = 100
 let wlenw_min = 100
 let cs_max = 0
+let wen_lead = 100
+let wen_lag = 100
+let drbad = 0
 let wen_max = 0
 let cy = 0
 while cy lt ncyc
@@ -257,6 +264,26 @@ while cy lt ncyc
       let wr_end = max(wr_end, dend)
       let wlw_min = min(wlw_min, wlw)
       let wlenw_min = min(wlenw_min, (twf - twr)*1e9)
+      meas tran twef when v(wen)=$&vh fall=1 td=$&t0 > /dev/null
+      let wen_lead = min(wen_lead, (tlr - twe)*1e9)
+      let wen_lag = min(wen_lag, (twef - tlf)*1e9)
+      let bb = 0
+      while bb lt 4
+        let idx = cy*4 + bb
+        let dwant = dall[$&idx]
+        meas tran drmin min v(dr$&bb) from=$&twe to=$&twef > /dev/null
+        meas tran drmax max v(dr$&bb) from=$&twe to=$&twef > /dev/null
+        if dwant
+          if drmin lt (0.9*vsup)
+            let drbad = drbad + 1
+          end
+        else
+          if drmax gt (0.1*vsup)
+            let drbad = drbad + 1
+          end
+        end
+        let bb = bb + 1
+      end
     else
       let nread = nread + 1
       meas tran tsr when v(sae)=$&vh rise=1 td=$&t0 > /dev/null
@@ -291,6 +318,9 @@ echo "read_wl_width_max_ns = $&wlr_max"
 echo "cs_rise_ns = $&cs_max"
 echo "wen_rise_ns = $&wen_max"
 echo "write_preb_ns = $&wr_preb"
+echo "wen_before_wl_min_ns = $&wen_lead"
+echo "wen_after_wl_min_ns = $&wen_lag"
+echo "dr_errors = $&drbad"
 echo "write_wlen_ns = $&wr_wlen"
 echo "write_wl_ns = $&wr_wl"
 echo "write_end_ns = $&wr_end"
