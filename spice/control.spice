@@ -289,6 +289,7 @@ Xwendn WEN wen_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 
 * WORDLINE WINDOW
 * WLEN drives four decoder NAND3 inputs, the replica path, the write timer and the wire
+* HOLD forces it low here directly, and SAE or the write timer ends it.
 Xwlp0 wlen_n act VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xwlp1 wlen_n holdb VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xwlp2 wlen_n zs VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -316,6 +317,7 @@ Xsaep SAE zs VDDP VDDP sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 Xsaen SAE zs VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * WRITE TIMER LATCH
+* set on writes a fixed delay after WLEN, light loads
 Xwtn0 zw wtd wt_1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55
 Xwtn1 zw wti wt_1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55
 Xwtn2 wt_1 act wt_2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.1827 pd=1.55 ps=1.55
