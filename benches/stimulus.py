@@ -238,8 +238,16 @@ def header(title):
     ]
 
 
+REPLICA_CELLS = ("xm.xcontrol.xrc0", "xm.xcontrol.xrc1")
+
+
 def initial_conditions(cells):
-    lines = ["* CELLS"]
+    lines = [
+        "* REPLICA CELLS",
+        "* The operating point otherwise leaves both nodes of the two active replica cells near 0.7 V.",
+    ]
+    lines += [f".ic v({cell}.q)=0 v({cell}.qb)={{vdd}}" for cell in REPLICA_CELLS]
+    lines.append("* CELLS")
     for (row, column), value in sorted(cells.items()):
         high, low = ("q", "qb") if value else ("qb", "q")
         lines.append(f".ic v({cell_node(row, column, high)})={{vdd}} v({cell_node(row, column, low)})=0")

@@ -40,3 +40,20 @@ Power switch
   the HOLD latch went metastable and resolved after the access had started.
   This is inherent to an asynchronous request near the edge, so it is a
   timing rule for SLEEP rather than a circuit fix.
+
+Control and row decoder
+-----------------------
+
+- **Latch outputs shorted to their inputs.** The internal nodes ``a0`` and
+  ``d0`` were the same nets as the ports ``A0`` and ``D0``, because SPICE
+  names ignore case. They were renamed ``al*`` and ``dl*``.
+- **SAE never fired at ss_cold, and the read was cut off when CLK fell.**
+  Once the replica bitline had fallen to about 0.2 V the active replica cells
+  were left balanced, and the access itself was gated by CLK. A PMOS keeper,
+  gated by the SAE latch, now lifts the replica bitline again, the replica
+  fires on reads only, and an access latch holds the access to its end.
+- **IDLE rose before precharge had started.** IDLE was the complement of the
+  access latch alone. It is now NOR(access, PREB).
+- **Replica cells balanced at the operating point.** Without an initial
+  condition ngspice leaves both nodes of the two active replica cells near
+  0.7 V. Every whole-macro testbench sets them by ``.ic``.
