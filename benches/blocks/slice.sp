@@ -160,42 +160,42 @@ let vh = vsup/2
 let vhi = 0.9*vsup
 let vlo = 0.1*vsup
 
-* NOMINAL RUN, then earlier and earlier SAE with LAT at its closest
+* The first pass runs the stimulus as drawn. Later passes move SAE earlier,
+* with LAT at its closest, until a read fails.
 let earliest_sae_ns = -1
 let searching = 0
-foreach sae_delay 0.4n 0.35n 0.3n 0.25n 0.2n 0.15n 0.1n 0.05n
+foreach sae_delay 0.4n 0.3n 0.2n 0.1n 0.05n 0 -0.05n -0.1n -0.15n -0.2n
   if searching eq 0
-    save v(q) v(sae) v(wl0) v(wl15) v(xdut.s) v(xdut.sb)
-    save v(xr0c0.q) v(xr0c0.qb) v(xr15c3.q) v(xr15c3.qb)
-    save @m.xdut.xconv.xpl.msky130_fd_pr__pfet_01v8[id] @m.xdut.xconv.xpr.msky130_fd_pr__pfet_01v8[id]
-    save @m.xdut.xconv.xpl.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xconv.xpr.msky130_fd_pr__pfet_01v8[vds]
-    save @m.xdut.xconv.xpl.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xconv.xpr.msky130_fd_pr__pfet_01v8[vdsat]
-    tran 5p 100n 0 50p
+    let tstop = 100n
   else
     alterparam sae_d = $sae_delay
     alterparam lat_d = 0.15n
     reset
-    save v(q) v(sae) v(wl0) v(wl15) v(xdut.s) v(xdut.sb)
-    save v(xr0c0.q) v(xr0c0.qb) v(xr15c3.q) v(xr15c3.qb)
-    save @m.xdut.xconv.xpl.msky130_fd_pr__pfet_01v8[id] @m.xdut.xconv.xpr.msky130_fd_pr__pfet_01v8[id]
-    save @m.xdut.xconv.xpl.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xconv.xpr.msky130_fd_pr__pfet_01v8[vds]
-    save @m.xdut.xconv.xpl.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xconv.xpr.msky130_fd_pr__pfet_01v8[vdsat]
-    tran 5p 90n 0 50p
+    let tstop = 90n
   end
+  * reset drops the save list, so it is given for every pass
+  save v(q) v(sae) v(wl0) v(wl15) v(xdut.s) v(xdut.sb) v(vddp)
+  save v(bl0) v(blb0) v(bl3) v(blb3)
+  save v(xr0c0.q) v(xr0c0.qb) v(xr15c3.q) v(xr15c3.qb)
+  save @m.xdut.xconv.xpl.msky130_fd_pr__pfet_01v8[id] @m.xdut.xconv.xpr.msky130_fd_pr__pfet_01v8[id]
+  save @m.xdut.xconv.xpl.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xconv.xpr.msky130_fd_pr__pfet_01v8[vds]
+  save @m.xdut.xconv.xpl.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xconv.xpr.msky130_fd_pr__pfet_01v8[vdsat]
+  tran 5p $&tstop 0 50p
 
+  * CONVEYOR CURRENTS AND SATURATION MARGIN
   let cur_l = abs(@m.xdut.xconv.xpl.msky130_fd_pr__pfet_01v8[id])
   let cur_r = abs(@m.xdut.xconv.xpr.msky130_fd_pr__pfet_01v8[id])
   let sat_l = abs(@m.xdut.xconv.xpl.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xconv.xpl.msky130_fd_pr__pfet_01v8[vdsat])
   let sat_r = abs(@m.xdut.xconv.xpr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xconv.xpr.msky130_fd_pr__pfet_01v8[vdsat])
 
-  * bias with no cell current, end of cycle 0
+  * BIAS WITH NO CELL CURRENT
   meas tran bias_l find cur_l at=2.3n
   meas tran bias_r find cur_r at=2.3n
   meas tran head_l find sat_l at=2.3n
   meas tran head_r find sat_r at=2.3n
   let headroom = (head_l lt head_r)*head_l + (head_l ge head_r)*head_r
 
-  * writes
+  * WRITES
   let writes_ok = 0
   let flip = 0
   foreach cyc 1 3 5 7
@@ -234,11 +234,13 @@ foreach sae_delay 0.4n 0.35n 0.3n 0.25n 0.2n 0.15n 0.1n 0.05n
     end
   end
 
-  * reads
+  * READS
+  * Every read returns the opposite of the read before it.
   let reads_ok = 0
   let q_delay = 0
   let diff_min = 1
   let sae_gap = 1
+  let droop = 0
   foreach cyc 2 4 6 8 9
     let t0 = $cyc*10n
     let t9 = t0 + 9.5n
@@ -246,7 +248,7 @@ foreach sae_delay 0.4n 0.35n 0.3n 0.25n 0.2n 0.15n 0.1n 0.05n
     let tw = -1
     let tqx = -1
     let want = ($cyc eq 2) or ($cyc eq 6) or ($cyc eq 9)
-    if (t9 lt 90n) or (searching eq 0)
+    if (t9 lt tstop) or (searching eq 0)
       if ($cyc lt 5) or ($cyc eq 9)
         meas tran tw when v(wl0)=vh rise=1 td=$&t0
       else
@@ -260,6 +262,15 @@ foreach sae_delay 0.4n 0.35n 0.3n 0.25n 0.2n 0.15n 0.1n 0.05n
       meas tran i_r find cur_r at=$&tb
       meas tran h_l find sat_l at=$&tb
       meas tran h_r find sat_r at=$&tb
+      if $cyc lt 5
+        meas tran b_t find v(bl0) at=$&tb
+        meas tran b_c find v(blb0) at=$&tb
+      else
+        meas tran b_t find v(bl3) at=$&tb
+        meas tran b_c find v(blb3) at=$&tb
+      end
+      meas tran b_p find v(vddp) at=$&tb
+      * the last read is checked before HOLD rises
       if $cyc eq 9
         let t9 = t0 + 2.9n
         meas tran qend find v(q) at=$&t9
@@ -275,12 +286,16 @@ foreach sae_delay 0.4n 0.35n 0.3n 0.25n 0.2n 0.15n 0.1n 0.05n
         let headroom = (hmin lt headroom)*hmin + (hmin ge headroom)*headroom
         let gap = ts - tw
         let sae_gap = (gap lt sae_gap)*gap + (gap ge sae_gap)*sae_gap
+        let dr_t = b_p - b_t
+        let dr_c = b_p - b_c
+        let droop = (dr_t gt droop)*dr_t + (dr_t le droop)*droop
+        let droop = (dr_c gt droop)*dr_c + (dr_c le droop)*droop
       end
     end
   end
 
+  * FIGURES
   if searching eq 0
-    * Q held low by HOLD after VDDP is gone
     meas tran qheld find v(q) at=99n
     let hold_ok = qheld lt vlo
     let q_delay_ns = q_delay*1e9
@@ -290,7 +305,8 @@ foreach sae_delay 0.4n 0.35n 0.3n 0.25n 0.2n 0.15n 0.1n 0.05n
     let share_pct = bias_l/(bias_l + bias_r)*100
     let flip_ns = flip*1e9
     let sae_gap_ns = sae_gap*1e9
-    print reads_ok writes_ok hold_ok q_delay_ns diff_ua headroom_mv bias_ua share_pct flip_ns sae_gap_ns
+    let droop_mv = droop*1e3
+    print reads_ok writes_ok hold_ok q_delay_ns diff_ua headroom_mv bias_ua share_pct flip_ns sae_gap_ns droop_mv
     if (reads_ok eq 5) and (writes_ok eq 4)
       let earliest_sae_ns = sae_gap_ns
     end
