@@ -1,4 +1,4 @@
-* One output bit: four columns, read and write paths, sense amplifier and output latch
+* Bit slice with four columns, read and write paths, sense amplifier and output latch
 .subckt bit_slice BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 CS0 CS1 CS2 CS3 PREB SAE LAT WEN DR HOLD Q VDDP VDD VSS
 
 XCOL0 BL0 BLB0 PREB RSB0 VDDP column

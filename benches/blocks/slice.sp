@@ -4,6 +4,7 @@
 .option klu
 
 * TIMING, tt targets from the clock edge of each 10 ns cycle
+* PWL edges lead the targets by the kit buffer delay
 .param tbuf=0.08n tbufwl=0.1n
 .param ton=0.3n twl=0.6n toff=2.5n
 .param sae_d=0.4n lat_d=0.3n
