@@ -17,6 +17,31 @@ Testbenches
   when tmax is not given. Every transient now gives its own tmax (0.2 ns in
   the access testbenches).
 
+Bit slice
+---------
+
+- **A read after opposite data kept the old decision.** At sf_hot and at ss
+  and 105 C the amplifier still held the previous read at SAE. Its loads gave
+  a loop gain gm_p x R_load near 0.45, and the load enable rose through three
+  series PMOS. The loads are now W/L = 4 (loop gain about 0.1), and the load
+  enable is NOR(NAND(PREB, not WEN), SAE).
+- **Reads missed the LAT window when cold.** At 1.62 V and -40 C the PMOS
+  threshold is about 1.09 V and the NMOS one about 0.8 V, so between roughly
+  0.5 and 0.75 V neither cross-coupled pair conducts. The winning node crept
+  toward a logic threshold at about 0.5 V/ns. The output latch now reads the
+  decision with a PMOS-input current comparator, which compares S with SB
+  instead of either with a threshold.
+- **Q latched wrong at ss_cold.** A single-ended detector on the losing node
+  at 0.29 V drew less PMOS current than its long NMOS pull-down, which is
+  strong when cold. The comparator above replaced it.
+- **Slow write at fs_cold.** The write select gate, a W = 1.5 um mux and a
+  W = 2 um driver stack emptied the bitline only about 0.2 ns after the
+  wordline reached 50 %. The mux is now W = 3 um, the stack W = 4 um, and the
+  select gate larger.
+- **Testbench measures lost after reset.** ngspice's ``reset`` drops the save
+  list, and ``>`` inside ``let`` is a file redirection. The saves are repeated
+  on every pass and comparisons use ``gt`` and ``lt``.
+
 Power switch
 ------------
 
