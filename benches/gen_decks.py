@@ -224,12 +224,25 @@ def waveform_control(step, stop, file, vectors, largest=0.2):
     ]
 
 
+def conveyor_vectors():
+    """VDS and VDSAT of both conveyor PMOS of every slice, the read stack's saturated devices."""
+    vectors = []
+    for bit in range(st.BITS):
+        for side in ("xpl", "xpr"):
+            device = f"@m.xm.xslice{bit}.xconv.{side}.msky130_fd_pr__pfet_01v8"
+            vectors += [f"{device}[vds]", f"{device}[vdsat]"]
+    return vectors
+
+
 def read_deck():
     program = read_program()
-    vectors = ["v(CLK)"] + [f"v(Q{bit})" for bit in range(st.BITS)]
+    headroom = conveyor_vectors()
+    vectors = ["v(CLK)", "v(xm.SAE)"] + [f"v(Q{bit})" for bit in range(st.BITS)] + headroom
     control = waveform_control(0.005, program.end_ns - st.PERIOD_NS + 1.0, "read.txt", vectors)
-    saved = ["CLK"] + [f"Q{bit}" for bit in range(st.BITS)]
-    return deck("Volrin read testbench: write-then-read pairs at the array corners", program, control, saved)
+    saved = ["CLK", "xm.SAE"] + [f"Q{bit}" for bit in range(st.BITS)]
+    lines = deck("Volrin read testbench: write-then-read pairs at the array corners", program, control, saved)
+    extra = "\n".join(".save " + vector for vector in headroom)
+    return lines.replace("\n.control", "\n" + extra + "\n.control", 1)
 
 
 def write_deck():

@@ -6,9 +6,10 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import stimulus as st  # noqa: E402
-from gen_decks import Q_SAMPLE_BEFORE_NS, read_program  # noqa: E402
+from gen_decks import Q_SAMPLE_BEFORE_NS, conveyor_vectors, read_program  # noqa: E402
 
 EDGE_SEARCH_NS = 1.0
+HEADROOM_BEFORE_SAE_NS = 0.05
 
 
 def clock_edge(table, nominal, vdd):
@@ -51,12 +52,37 @@ def access_times(table, program, vdd):
     return times
 
 
+def headroom(table, program, vdd):
+    """Smallest |VDS| - |VDSAT| of the conveyor PMOS just before each SAE, in V."""
+    time = table["time"]
+    sae = measure.column(table, "v(xm.sae)")
+    vectors = conveyor_vectors()
+    pairs = list(zip(vectors[0::2], vectors[1::2]))
+    smallest = None
+    for index, cycle in enumerate(program.cycles[:-1]):
+        if not cycle.ce or cycle.we:
+            continue
+        rise = measure.first_crossing(time, sae, vdd / 2, +1, program.edge(index), program.edge(index + 1))
+        if rise is None:
+            raise measure.MeasureError(f"SAE did not rise in cycle {index}")
+        at = rise - HEADROOM_BEFORE_SAE_NS
+        for vds, vdsat in pairs:
+            value = (abs(measure.value_at(time, measure.column(table, vds.lower()), at))
+                     - abs(measure.value_at(time, measure.column(table, vdsat.lower()), at)))
+            smallest = value if smallest is None else min(smallest, value)
+    if smallest is None:
+        raise measure.MeasureError("the program has no read")
+    return smallest
+
+
 def main():
     vdd = measure.supply()
+    program = read_program()
     table = measure.load_table(os.path.join(measure.run_folder(), "read.txt"))
-    times = access_times(table, read_program(), vdd)
+    times = access_times(table, program, vdd)
     for index, value in times:
         print(f"read in cycle {index}: {value:.3f} ns")
+    measure.report("headroom_mv", headroom(table, program, vdd) * 1e3)
     measure.report("access_ns", max(value for _, value in times))
 
 

@@ -57,3 +57,28 @@ def test_a_missing_output_fails():
     del table["v(q2)"]
     with pytest.raises(measure.MeasureError, match="missing"):
         access_times(table, program, VDD)
+
+
+def test_headroom_is_the_smallest_margin_just_before_sae():
+    import numpy as np
+
+    from gen_decks import conveyor_vectors
+    from read import headroom
+
+    program, table = read_table([1.0] * 5)
+    time = table["time"]
+    sae = []
+    for index, cycle in enumerate(program.cycles):
+        if cycle.ce and not cycle.we:
+            sae += [(program.edge(index) + 1.0, 1), (program.edge(index) + 2.0, 0)]
+    table["v(xm.sae)"] = levels(time, 0, sae, VDD)
+    vectors = conveyor_vectors()
+    for vds, vdsat in zip(vectors[0::2], vectors[1::2]):
+        table[vds.lower()] = np.full(time.shape, -0.9)
+        table[vdsat.lower()] = np.full(time.shape, -0.3)
+    dip = vectors[4].lower()
+    table[dip] = np.where(abs(time - (program.edge(8) + 0.95)) < 0.1, -0.45, -0.9)
+    assert headroom(table, program, VDD) == pytest.approx(0.15, abs=1e-3)
+    del table[vectors[3].lower()]
+    with pytest.raises(measure.MeasureError):
+        headroom(table, program, VDD)
