@@ -34,7 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"leak: {error}")
+    measure.run(main, "leak")

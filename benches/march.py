@@ -60,7 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"march: {error}")
+    measure.run(main, "march")

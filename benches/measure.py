@@ -1,6 +1,7 @@
 """Reading ngspice output and timing waveforms for the testbench post scripts."""
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -134,3 +135,11 @@ def integral(time, values, start, stop):
 
 def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
+
+
+def run(main, name):
+    """Runs a post script's main; a MeasureError ends it with a message and a non-zero status."""
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")

@@ -87,7 +87,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"read: {error}")
+    measure.run(main, "read")

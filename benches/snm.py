@@ -46,7 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"snm: {error}")
+    measure.run(main, "snm")

@@ -92,7 +92,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"wake: {error}")
+    measure.run(main, "wake")

@@ -57,7 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"write: {error}")
+    measure.run(main, "write")
