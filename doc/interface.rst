@@ -102,6 +102,12 @@ The sense amplifier keeps its decision after ``SAE`` falls, so ``LAT`` may
 fall together with ``SAE``. The wordline of a write stays high at least
 0.6 ns (0.9 ns at ss_cold).
 
+SAE comes from a replica column in ``control``. Two replica cells have both
+of their bitline ports on the replica bitline, so they pull it down whatever
+they store, and a keeper lifts it again once SAE is latched. The replica fires
+on reads only. The write wordline is timed by a chain of long-channel
+inverters after ``WLEN``.
+
 Sleep
 -----
 
