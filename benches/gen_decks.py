@@ -288,7 +288,9 @@ def leak_deck():
     vectors = ["i(vsupply)", "i(vdrive)"]
     control = waveform_control(0.5, stop, "leak.txt", vectors, largest=2.0)
     lines = deck("Volrin retention leakage testbench: 1 us of sleep", program, control, [])
-    return lines.replace("\n.control", "\n.save i(vsupply) i(vdrive)\n.control", 1)
+    # Trapezoidal integration rang at about 3 uA in the supply current here,
+    # far above the leakage, so this testbench integrates with Gear's method.
+    return lines.replace("\n.control", "\n.option method=gear\n.save i(vsupply) i(vdrive)\n.control", 1)
 
 
 DECKS = {

@@ -16,6 +16,11 @@ Testbenches
   5 s per simulated ns, because ngspice takes tstep as the largest inner step
   when tmax is not given. Every transient now gives its own tmax (0.2 ns in
   the access testbenches).
+- **Leakage lost in ringing.** The first leak run at ff_hot gave 0.0024 uA,
+  while the supply current swung by about 3 uA from one point to the next.
+  Trapezoidal integration rang on the supply source, and the mean of the
+  ringing hid the leakage. The leak testbench integrates with Gear's method
+  and now reads a steady 0.021 uA.
 
 Bit slice
 ---------
