@@ -25,9 +25,11 @@ sim-tt: setup
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/volrin.toml $(BENCH) --corner tt
 
 # One block testbench at one corner, e.g. make block BENCH=slice CORNER=ss_cold
+# (write_trip needs FLAGS=--schematic)
 CORNER ?= tt
+FLAGS ?=
 block: setup
-	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER) --out build/blocks/$(BENCH)_$(CORNER)
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER) $(FLAGS) --out build/blocks/$(BENCH)_$(CORNER)
 
 clean:
 	rm -rf build $(VENV)

@@ -27,9 +27,10 @@ First review
      - blocking
      - Single-level cross-coupled PMOS conveyor (L >= 0.5 um) whose drains
        rest about 0.1 V above ground on the amplifier's triode loads.
-     - Now: function rows at every corner (march). The read stack's smallest
-       VDS - VDSAT is printed by the slice testbench. Later: the sense
-       testbench's project row at every corner.
+     - Now: function rows at every corner (march, met). The read testbench
+       prints the conveyor's smallest VDS - VDSAT just before SAE, 906 mV at
+       ss and 105 C in the run of 265ab86. Later: the sense testbench's
+       project row at every corner.
    * - R2
      - The kit's sf section is fast NMOS with slow PMOS, fs the reverse. A
        corner set that ran read stability cold and the write hot never met
@@ -37,13 +38,17 @@ First review
      - serious
      - fs_cold bounds the write and sf_hot bounds read stability and PMOS
        headroom.
-     - Now: write testbench at fs_cold and the snm testbench at sf_hot.
+     - Now: write testbench at fs_cold (0.47 ns margin) and the snm
+       testbench at sf_hot (299 mV), both in the run of 265ab86.
    * - R3
      - A long access device against a minimum-length pull-up cannot pull the
        written node through its trip point at fs_cold.
      - serious
      - Pull-ups at least as long as the access device (both L = 0.8 um).
-     - Now: write testbench at fs_cold (write_margin row).
+     - Now: write testbench at fs_cold (write_margin row). A single-cell
+       run at fs_cold (benches/blocks/write_trip.sp, commit c7c9dcb tree)
+       puts the trip point at 0.75 V, where the pull-up carries 10.3 uA
+       against 53.1 uA in the access device, a share of 0.19.
    * - R4
      - The march over the whole macro runs longer than the default 30 minute
        limit of a testbench run, and a cosim over 64 words would run 90
@@ -51,8 +56,9 @@ First review
      - serious
      - 60 minutes on the march, a 16-word cosim, KLU and saved nodes cut to
        the checked ones.
-     - Now: march with minutes = 60, KLU and interpolated output. Times are
-       in the README. Later: the cosim.
+     - Now: march with minutes = 60, KLU and only the checked nodes saved.
+       The march took 645 to 844 s a corner in CI and 887 s alone at
+       ss_cold; the times are in the README. Later: the cosim.
    * - R5
      - A write leaves a data line at 0 V. The next read charge-shares it with
        a bitline, and SAE fires on an unbalanced start.
@@ -68,14 +74,15 @@ First review
      - HOLD rises only while IDLE shows no access in flight, outside a
        blanking window after each rising CLK edge.
      - Now: wake testbench, whose writes precede each sleep
-       (wake_retention).
+       (wake_retention, 256 bits at every corner).
    * - R7
      - HOLD falling near a rising edge meets the cleared CE and WE latches in
        their recovery, and a fixed release phase hides a HOLD delay that
        fails at another phase.
      - serious
      - HOLD falls on a falling CLK edge after the always-on delay.
-     - Now: wake testbench at two release phases half a period apart.
+     - Now: wake testbench at two release phases half a period apart
+       (wake_time, worst 27.7 ns at ss_cold).
    * - R8
      - The conveyor's loop gain read at an operating point on a latched branch
        looks small, so an unstable sample passes.
@@ -88,18 +95,21 @@ First review
      - serious
      - Data latches clocked on writes only, wordline and conveyor off at SAE,
        replica column, every line budgeted.
-     - Now: energy testbench prints each block beside its budget.
+     - Now: energy testbench prints each block beside its budget. The row is
+       unmet at 7.05 pJ and stands in the pending list.
    * - R10
      - 256 minimum-length pull-ups leak about 12 uA at ff_hot.
      - serious
      - Every PMOS that holds off a voltage in sleep has L >= 0.35 um.
-     - Now: leak testbench at ff_hot, with the input drivers' current.
+     - Now: leak testbench at ff_hot, with the input drivers' current
+       (0.021 uA).
    * - R11
      - Slow NMOS at 1.62 V is slower at 105 C than at -40 C, so ss_cold is not
        the slowest read.
      - serious
      - Rows at ss and 105 C for read access and sense margin.
-     - Now: read testbench at ss and 105 C. Later: the sense row there.
+     - Now: read testbench at ss and 105 C (2.87 ns). Later: the sense row
+       there.
 
 Second review
 -------------
@@ -121,7 +131,8 @@ Second review
        than half a period after the delay. The clock may restart 25 ns after
        the release.
      - Now: the third sleep of the wake testbench wakes with the clock
-       stopped low and restarts it 25 ns after the release.
+       stopped low and restarts it 25 ns after the release. Its first read
+       was right 26.5 to 27.7 ns after the release at every corner.
    * - S2
      - SLEEP rising just after a rising CLK edge can meet an IDLE that has not
        fallen yet, and SLEEP just before the edge can clear the latches while
@@ -129,14 +140,17 @@ Second review
      - serious
      - A blanking window after each rising edge, and a SLEEP setup and hold
        window in the datasheet.
-     - Now: the wake testbench enters sleep at both ends of the window.
+     - Now: the wake testbench enters sleep at both ends of the window
+       (1.5 ns before and 0.1 ns after the edge). Later: the window goes in
+       the datasheet.
    * - S3
      - Setup and hold times at the inputs were assumed and never simulated.
      - serious
      - One setup and one hold limit; the testbenches drive each input valid
        only inside that window and inverted outside it.
-     - Now: march, read, write, energy and wake testbenches. Later: the flow
-       takes the same limits as port budgets.
+     - Now: march, read, write and wake testbenches, with 1.0 ns of setup and
+       0.5 ns of hold. Later: the flow takes the same limits as port
+       budgets, and the datasheet states them.
    * - S4
      - A self-test started while the macro sleeps reads the held outputs, or
        writes while HOLD is still high, and fails a good memory.
