@@ -46,8 +46,8 @@ First review
      - serious
      - Pull-ups at least as long as the access device (both L = 0.8 um).
      - Now: write testbench at fs_cold (write_margin row). A single-cell
-       run at fs_cold (benches/blocks/write_trip.sp, commit c7c9dcb tree)
-       puts the trip point at 0.75 V, where the pull-up carries 10.3 uA
+       run of the write_trip block testbench at fs_cold (signoff sim, this
+       cell) puts the trip point at 0.75 V, where the pull-up carries 10.3 uA
        against 53.1 uA in the access device, a share of 0.19.
    * - R4
      - The march over the whole macro runs longer than the default 30 minute
