@@ -172,15 +172,17 @@ def cell_samples(tag, time_ns, step_ns):
     return lines
 
 
-def deck(title, program, control, saved, cells=None):
+def deck(title, program, control, saved, extra=()):
+    """A whole deck; extra lines (options, device vectors to save) go just ahead of .control."""
     lines = st.header(title)
     lines.append("")
     lines += st.input_sources(program)
     lines.append("")
-    lines += st.initial_conditions(cells or st.initial_cells(program))
+    lines += st.initial_conditions(st.initial_cells(program))
     lines.append("")
     lines += saves(saved)
     lines.append("")
+    lines += extra
     lines.append(".control")
     lines.append("set num_threads=1")
     lines += control
@@ -240,9 +242,8 @@ def read_deck():
     vectors = ["v(CLK)", "v(xm.SAE)"] + [f"v(Q{bit})" for bit in range(st.BITS)] + headroom
     control = waveform_control(0.005, program.end_ns - st.PERIOD_NS + 1.0, "read.txt", vectors)
     saved = ["CLK", "xm.SAE"] + [f"Q{bit}" for bit in range(st.BITS)]
-    lines = deck("Volrin read testbench: write-then-read pairs at the array corners", program, control, saved)
-    extra = "\n".join(".save " + vector for vector in headroom)
-    return lines.replace("\n.control", "\n" + extra + "\n.control", 1)
+    extra = [".save " + vector for vector in headroom]
+    return deck("Volrin read testbench: write-then-read pairs at the array corners", program, control, saved, extra)
 
 
 def write_deck():
@@ -287,10 +288,10 @@ def leak_deck():
     stop = rise + LEAK_SLEEP_NS
     vectors = ["i(vsupply)", "i(vdrive)"]
     control = waveform_control(0.5, stop, "leak.txt", vectors, largest=2.0)
-    lines = deck("Volrin retention leakage testbench: 1 us of sleep", program, control, [])
     # Trapezoidal integration rang at about 3 uA in the supply current here,
     # far above the leakage, so this testbench integrates with Gear's method.
-    return lines.replace("\n.control", "\n.option method=gear\n.save i(vsupply) i(vdrive)\n.control", 1)
+    extra = [".option method=gear", ".save i(vsupply) i(vdrive)"]
+    return deck("Volrin retention leakage testbench: 1 us of sleep", program, control, [], extra)
 
 
 DECKS = {

@@ -11,17 +11,8 @@ from gen_decks import MARCH_CELL_CHECKS, march_program  # noqa: E402
 
 def expected(program):
     """Words each read returns, and the cells at the end of each pass."""
-    cells = st.initial_cells(program)
-    words = {}
-    states = {}
-    marks = {index: tag for tag, index in MARCH_CELL_CHECKS.items()}
-    for index, cycle in enumerate(program.cycles):
-        if index in marks:
-            states[marks[index]] = cells
-        cells, word = st.apply(cells, cycle)
-        if word is not None:
-            words[index] = word
-    return words, states
+    words, states = st.replay(program)
+    return words, {tag: states[index] for tag, index in MARCH_CELL_CHECKS.items()}
 
 
 def checks(samples, program, vdd):

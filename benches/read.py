@@ -22,13 +22,10 @@ def clock_edge(table, nominal, vdd):
 
 def access_times(table, program, vdd):
     """Access time of every read after the first; a wrong or unsettled word is an error."""
-    cells = st.initial_cells(program)
+    words, _ = st.replay(program)
     previous = None
     times = []
-    for index, cycle in enumerate(program.cycles):
-        cells, word = st.apply(cells, cycle)
-        if word is None:
-            continue
+    for index, word in sorted(words.items()):
         edge = clock_edge(table, program.edge(index), vdd)
         sample = program.edge(index + 1) - Q_SAMPLE_BEFORE_NS
         latest = edge

@@ -19,9 +19,6 @@ HOLD_NS = 0.5
 SLEEP_SETUP_NS = 1.5
 SLEEP_HOLD_NS = 0.1
 
-SLICE_INSTANCES = [f"xslice{b}" for b in range(BITS)]
-
-
 @dataclass
 class Cycle:
     """One clock cycle: an access, or nothing when ce is False."""
@@ -126,6 +123,19 @@ def apply(cells, cycle):
         return cells, None
     word = sum(cells[(cycle.row, array_column(bit, cycle.column))] << bit for bit in range(BITS))
     return cells, word
+
+
+def replay(program):
+    """Words that the reads return, by cycle, and the cells just before each cycle and after the last."""
+    cells = initial_cells(program)
+    words, states = {}, []
+    for index, cycle in enumerate(program.cycles):
+        states.append(cells)
+        cells, word = apply(cells, cycle)
+        if word is not None:
+            words[index] = word
+    states.append(cells)
+    return words, states
 
 
 def cell_node(row, column, side):

@@ -6,20 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import stimulus as st  # noqa: E402
-from gen_decks import CELL_SAMPLE_BEFORE_NS, Q_SAMPLE_BEFORE_NS, wake_program  # noqa: E402
-
-
-def expected_states(program):
-    """Word each read returns, and the cells just before each cycle."""
-    cells = st.initial_cells(program)
-    words, states = {}, []
-    for cycle in program.cycles:
-        states.append(cells)
-        cells, word = st.apply(cells, cycle)
-        if word is not None:
-            words[len(states) - 1] = word
-    states.append(cells)
-    return words, states
+from gen_decks import Q_SAMPLE_BEFORE_NS, wake_program  # noqa: E402
 
 
 def read_result(table, program, index, word, vdd):
@@ -81,7 +68,7 @@ def main():
     table = measure.load_table(os.path.join(folder, "wake.txt"))
     samples = measure.load_samples(os.path.join(folder, "run.log"))
     program, segments = wake_program()
-    words, states = expected_states(program)
+    words, states = st.replay(program)
     times, kept = [], []
     for number, segment in enumerate(segments):
         times.append(wake_time(table, program, segment, words, vdd))

@@ -3,7 +3,7 @@ import pytest
 import measure
 import stimulus as st
 from gen_decks import wake_program
-from wake import expected_states, retained, wake_time
+from wake import retained, wake_time
 from waveforms import grid, levels
 
 VDD = 1.8
@@ -13,7 +13,7 @@ ACCESS_NS = 2.0
 def wake_table(taken_after):
     """SLEEP as programmed, Q right from the read that taken_after[n] cycles follow each release."""
     program, segments = wake_program()
-    words, _ = expected_states(program)
+    words, _ = st.replay(program)
     time = grid(program.end_ns, 0.02)
     sleep = []
     for item in program.sleeps:
@@ -61,7 +61,7 @@ def test_no_correct_read_fails():
 
 def test_retained_counts_cells_with_both_nodes_right():
     program, segments = wake_program()
-    _, states = expected_states(program)
+    _, states = st.replay(program)
     cells = states[segments[0]["last_read"] + 1]
     samples = {}
     for (row, column), value in cells.items():
