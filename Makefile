@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 
-.PHONY: setup generate test signoff sim-tt block clean
+.PHONY: setup generate test signoff sim-tt block crossings layout clean
 
 setup: $(BIN)/pytest
 
@@ -30,6 +30,16 @@ CORNER ?= tt
 FLAGS ?=
 block: setup
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER) $(FLAGS) --out build/blocks/$(BENCH)_$(CORNER)
+
+# The short block testbenches at the crossings of the corner ranges, outside CI
+crossings: setup generate
+	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python benches/crossings.py
+
+# The drawn bit slice, build/layout/bit_slice.gds
+layout:
+	rm -f build/layout/bit_slice.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bit_slice.tcl < /dev/null
+	test -s build/layout/bit_slice.gds
 
 clean:
 	rm -rf build $(VENV)

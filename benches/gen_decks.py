@@ -13,6 +13,7 @@ MARCH_CELL_CHECKS = {"pass1": 34, "pass2": 66}  # cycle before which the cells a
 CELL_SAMPLE_BEFORE_NS = 0.3
 WORD_EVEN = 0b0101
 WORD_ODD = 0b1010
+SHORT_HIGH_NS = 0.3 * st.PERIOD_NS
 
 
 # PROGRAMS
@@ -35,7 +36,12 @@ def march_program():
 
 
 def read_program():
-    """Write-then-read pairs at rows 0 and 15, columns 0 and 3; every Q switches."""
+    """Write-then-read pairs at rows 0 and 15, columns 0 and 3; every Q switches.
+
+    Four accesses then run with CLK high for 30 % of the period, so that the
+    clock falls while the access is in flight and the inputs have already
+    moved to their complement.
+    """
     top_left, bottom_left = address(0, 0), address(15, 0)
     top_right, bottom_right = address(0, 3), address(15, 3)
     cycles = [
@@ -49,10 +55,48 @@ def read_program():
         Cycle(ce=True, address=top_right),
         Cycle(ce=True, we=True, address=top_right, data=WORD_EVEN),
         Cycle(ce=True, address=bottom_right),
+        Cycle(ce=True, we=True, address=top_left, data=WORD_ODD, high_ns=SHORT_HIGH_NS),
+        Cycle(ce=True, address=top_right, high_ns=SHORT_HIGH_NS),
+        Cycle(ce=True, address=top_left, high_ns=SHORT_HIGH_NS),
+        Cycle(ce=True, we=True, address=bottom_left, data=WORD_EVEN, high_ns=SHORT_HIGH_NS),
+        Cycle(ce=True, address=SHARE_ADDRESS),
+        Cycle(ce=True, address=SHARE_ADDRESS),
         Cycle(),
     ]
     presets = {bottom_right: WORD_ODD, top_left: WORD_EVEN, top_right: WORD_EVEN}
     return Program(cycles, presets=presets)
+
+
+# CURRENT SHARE
+# The last two reads repeat one word, and a known current is pushed into every
+# amplifier's S node through the second. The change of V(S) - V(SB) at SAE
+# between them gives the amplifier's input impedance, from which the first
+# read's V(S) - V(SB) gives the current difference that reached it.
+SHARE_ADDRESS = address(15, 3)
+SHARE_INJECT_UA = 4.0
+SHARE_INJECT_LEAD_NS = 0.5
+SHARE_INJECT_SPAN_NS = 4.0
+
+
+def share_cycles(program):
+    """Indices of the plain and the injected read of the share measurement."""
+    last = len(program.cycles) - 2
+    return last - 1, last
+
+
+def injection_lines(program):
+    start = program.edge(share_cycles(program)[1]) - SHARE_INJECT_LEAD_NS
+    stop = start + SHARE_INJECT_SPAN_NS
+    amps = f"{SHARE_INJECT_UA}u"
+    wave = f"pwl(0 0 {start:.3f}n 0 {start + 0.1:.3f}n {amps} {stop:.3f}n {amps} {stop + 0.1:.3f}n 0)"
+    lines = ["* SHARE INJECTION"]
+    lines += [f"iinject{bit} 0 xm.xslice{bit}.s {wave}" for bit in range(st.BITS)]
+    return lines
+
+
+def access_current(row, column, side):
+    """Drain current vector of one access device of the array, which stays a schematic."""
+    return f"@m.xm.xarray.xr{row}c{column}.{side}.msky130_fd_pr__nfet_01v8[id]"
 
 
 def write_program():
@@ -131,15 +175,27 @@ def wake_program():
 
 
 def leak_program():
-    """One idle cycle, then a 1 us sleep with the clock low and the inputs static."""
-    program = Program([Cycle()], background=st.word_checkerboard)
+    """One idle cycle, then a sleep: 1 us with the clock stopped low, then the clock running at 100 MHz.
+
+    Returns the program and the two measurement windows, each the last
+    LEAK_WINDOW_NS of its part.
+    """
+    cycles = [Cycle()] + [Cycle(taken=False) for _ in range(LEAK_CYCLES)]
+    program = Program(cycles, background=st.word_checkerboard, windowed=False)
     rise = program.edge(0) + st.PERIOD_NS / 2 + 1.0
-    program.sleeps.append(Sleep(rise, rise + 2 * LEAK_SLEEP_NS))
-    return program, rise
+    restart_index = next(index for index in range(len(cycles)) if program.edge(index) >= rise + LEAK_SLEEP_NS)
+    restart = program.edge(restart_index)
+    stop = restart + LEAK_RUNNING_NS
+    program.sleeps.append(Sleep(rise, stop + LEAK_WINDOW_NS, clock_stop_ns=program.edge(1), clock_restart_ns=restart))
+    windows = {"stopped": (rise + LEAK_SLEEP_NS - LEAK_WINDOW_NS, rise + LEAK_SLEEP_NS),
+               "running": (stop - LEAK_WINDOW_NS, stop)}
+    return program, windows
 
 
 LEAK_SLEEP_NS = 1000.0
+LEAK_RUNNING_NS = 300.0
 LEAK_WINDOW_NS = 100.0
+LEAK_CYCLES = int((LEAK_SLEEP_NS + LEAK_RUNNING_NS) / st.PERIOD_NS) + 3
 
 
 # DECKS
@@ -226,24 +282,20 @@ def waveform_control(step, stop, file, vectors, largest=0.2):
     ]
 
 
-def conveyor_vectors():
-    """VDS and VDSAT of both conveyor PMOS of every slice, the read stack's saturated devices."""
-    vectors = []
-    for bit in range(st.BITS):
-        for side in ("xpl", "xpr"):
-            device = f"@m.xm.xslice{bit}.xconv.{side}.msky130_fd_pr__pfet_01v8"
-            vectors += [f"{device}[vds]", f"{device}[vdsat]"]
-    return vectors
-
-
 def read_deck():
     program = read_program()
-    headroom = conveyor_vectors()
-    vectors = ["v(CLK)", "v(xm.SAE)"] + [f"v(Q{bit})" for bit in range(st.BITS)] + headroom
-    control = waveform_control(0.005, program.end_ns - st.PERIOD_NS + 1.0, "read.txt", vectors)
-    saved = ["CLK", "xm.SAE"] + [f"Q{bit}" for bit in range(st.BITS)]
-    extra = [".save " + vector for vector in headroom]
-    return deck("Volrin read testbench: write-then-read pairs at the array corners", program, control, saved, extra)
+    selected = [st.array_column(bit, SHARE_ADDRESS & 3) for bit in range(st.BITS)]
+    currents = [access_current(SHARE_ADDRESS >> 2, column, side) for column in selected for side in ("xal", "xar")]
+    bitlines = [f"xm.{side}{column}" for column in range(st.COLUMNS) for side in ("bl", "blb")]
+    amplifiers = [f"xm.xslice{bit}.{side}" for bit in range(st.BITS) for side in ("s", "sb")]
+    nodes = ["CLK", "xm.SAE"] + [f"Q{bit}" for bit in range(st.BITS)] + bitlines + amplifiers
+    vectors = [f"v({node})" for node in nodes] + currents
+    step = 0.005
+    control = waveform_control(step, program.end_ns - st.PERIOD_NS + 1.0, "read.txt", vectors)
+    control += cell_samples("end", program.edge(len(program.cycles) - 1) - CELL_SAMPLE_BEFORE_NS, step)
+    extra = injection_lines(program) + [".save " + " ".join(currents)]
+    return deck("Volrin read testbench: write-then-read pairs at the array corners", program, control,
+                nodes + all_cell_nodes(), extra)
 
 
 def write_deck():
@@ -261,13 +313,16 @@ def write_deck():
 
 def energy_deck():
     program = energy_program()
-    nodes = ["CLK", "xm.VDDP", "vdd_macro", "xm.VDDP_CONTROL", "xm.VDDP_DECODER", "xm.VDD_ARRAY"]
+    rows = sorted({cycle.row for cycle in program.cycles if cycle.ce})
+    currents = [access_current(row, column, side)
+                for row in rows for column in range(st.COLUMNS) for side in ("xal", "xar")]
+    nodes = ["CLK", "xm.SAE", "xm.VDDP", "vdd_macro", "xm.VDDP_CONTROL", "xm.VDDP_DECODER", "xm.VDD_ARRAY"]
     nodes += [f"xm.VDDP_SLICE{bit}" for bit in range(st.BITS)]
     nodes += [f"xm.VDD_SLICE{bit}" for bit in range(st.BITS)]
-    vectors = ["v(CLK)", "i(vsupply)"] + [f"v({node})" for node in nodes[1:]]
+    vectors = ["v(CLK)", "i(vsupply)"] + [f"v({node})" for node in nodes[1:]] + currents
     control = waveform_control(0.005, program.end_ns - st.PERIOD_NS + 1.0, "energy.txt", vectors)
-    lines = deck("Volrin read energy testbench", program, control, nodes)
-    return lines.replace(".save v(CLK)", ".save i(vsupply) v(CLK)", 1)
+    extra = [".save i(vsupply)"] + [f".save {vector}" for vector in currents]
+    return deck("Volrin read energy testbench", program, control, nodes, extra)
 
 
 def wake_deck():
@@ -284,14 +339,21 @@ def wake_deck():
 
 
 def leak_deck():
-    program, rise = leak_program()
-    stop = rise + LEAK_SLEEP_NS
-    vectors = ["i(vsupply)", "i(vdrive)"]
-    control = waveform_control(0.5, stop, "leak.txt", vectors, largest=2.0)
+    program, windows = leak_program()
+    stop = max(end for _, end in windows.values())
+    control = transient(0.5, stop, 2.0)[:1]
+    # The charge is integrated on ngspice's own time points, because a grid of
+    # output points would alias the clock's current spikes.
+    for name, (start, end) in windows.items():
+        for source in ("vsupply", "vdrive"):
+            control.append(f"meas tran {name}_{source} integ i({source}) from={start:.1f}n to={end:.1f}n")
+            control.append(f"echo sample {name}_{source} $&{name}_{source}")
+    control += ["let end_time = time[length(time) - 1]", "echo sample end_s $&end_time"]
     # Trapezoidal integration rang at about 3 uA in the supply current here,
     # far above the leakage, so this testbench integrates with Gear's method.
-    extra = [".option method=gear", ".save i(vsupply) i(vdrive)"]
-    return deck("Volrin retention leakage testbench: 1 us of sleep", program, control, [], extra)
+    extra = [".option method=gear", ".save i(vsupply) i(vdrive) v(CLK)"]
+    return deck("Volrin retention leakage testbench: sleep with the clock stopped and running", program, control,
+                [], extra)
 
 
 DECKS = {

@@ -1,36 +1,40 @@
 #!/usr/bin/env python3
-"""Retention leakage: mean VDD pin current over the last 100 ns of the sleep."""
+"""Retention leakage: mean VDD pin current asleep, with the clock stopped and with it running."""
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from gen_decks import LEAK_SLEEP_NS, LEAK_WINDOW_NS, leak_program  # noqa: E402
+from gen_decks import leak_program  # noqa: E402
+
+END_TOLERANCE_NS = 1.0
 
 
-def mean_current(table, name, start, stop):
-    time = table["time"]
-    current = -measure.column(table, name)
-    return measure.integral(time, current, start, stop) / (stop - start)
-
-
-def leakage(table, stop):
-    """Mean macro and input driver currents in uA over the window that ends at stop."""
-    if not np.isclose(table["time"][-1], stop, atol=1.0):
-        raise measure.MeasureError(f"the run ends at {table['time'][-1]} ns, not at {stop} ns")
-    start = stop - LEAK_WINDOW_NS
-    return (mean_current(table, "i(vsupply)", start, stop) * 1e6,
-            mean_current(table, "i(vdrive)", start, stop) * 1e6)
+def leakage(samples, windows):
+    """Mean macro and input driver currents in uA over each window, from the charges that the deck measured."""
+    if "end_s" not in samples:
+        raise measure.MeasureError("the run's end time is missing")
+    stop = max(end for _, end in windows.values())
+    if abs(samples["end_s"] * 1e9 - stop) > END_TOLERANCE_NS:
+        raise measure.MeasureError(f"the run ends at {samples['end_s'] * 1e9:.1f} ns, not at {stop:.1f} ns")
+    currents = {}
+    for name, (start, end) in windows.items():
+        for source in ("vsupply", "vdrive"):
+            key = f"{name}_{source}"
+            if key not in samples:
+                raise measure.MeasureError(f"charge {key} is missing")
+            currents[key] = -samples[key] / ((end - start) * 1e-9) * 1e6
+    return currents
 
 
 def main():
-    table = measure.load_table(os.path.join(measure.run_folder(), "leak.txt"))
-    _, rise = leak_program()
-    macro, drivers = leakage(table, rise + LEAK_SLEEP_NS)
-    measure.report("retention_ua", macro)
-    measure.report("drivers_ua", drivers)
+    samples = measure.load_samples(os.path.join(measure.run_folder(), "run.log"))
+    _, windows = leak_program()
+    currents = leakage(samples, windows)
+    measure.report("stopped_ua", currents["stopped_vsupply"])
+    measure.report("running_ua", currents["running_vsupply"])
+    measure.report("drivers_ua", currents["stopped_vdrive"])
+    measure.report("retention_ua", max(currents["stopped_vsupply"], currents["running_vsupply"]))
 
 
 if __name__ == "__main__":

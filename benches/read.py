@@ -6,10 +6,11 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import stimulus as st  # noqa: E402
-from gen_decks import Q_SAMPLE_BEFORE_NS, conveyor_vectors, read_program  # noqa: E402
+from gen_decks import (Q_SAMPLE_BEFORE_NS, SHARE_ADDRESS, SHARE_INJECT_UA, access_current,  # noqa: E402
+                       read_program, share_cycles)
 
 EDGE_SEARCH_NS = 1.0
-HEADROOM_BEFORE_SAE_NS = 0.05
+SAMPLE_BEFORE_SAE_NS = 0.02  # the amplifier starts to regenerate at SAE
 
 
 def clock_edge(table, nominal, vdd):
@@ -49,37 +50,112 @@ def access_times(table, program, vdd):
     return times
 
 
-def headroom(table, program, vdd):
-    """Smallest |VDS| - |VDSAT| of the conveyor PMOS just before each SAE, in V."""
+def sae_rise(table, program, index, vdd):
+    rise = measure.first_crossing(table["time"], measure.column(table, "v(xm.sae)"), vdd / 2, +1,
+                                  program.edge(index), program.edge(index + 1))
+    if rise is None:
+        raise measure.MeasureError(f"SAE did not rise in cycle {index}")
+    return rise
+
+
+def reads(program):
+    return [index for index, cycle in enumerate(program.cycles[:-1]) if cycle.ce and not cycle.we]
+
+
+def bitline_lows(table, program, vdd):
+    """Lowest unselected bitline over each read cycle, and lowest selected bitline at SAE, in V."""
     time = table["time"]
-    sae = measure.column(table, "v(xm.sae)")
-    vectors = conveyor_vectors()
-    pairs = list(zip(vectors[0::2], vectors[1::2]))
-    smallest = None
-    for index, cycle in enumerate(program.cycles[:-1]):
-        if not cycle.ce or cycle.we:
-            continue
-        rise = measure.first_crossing(time, sae, vdd / 2, +1, program.edge(index), program.edge(index + 1))
-        if rise is None:
-            raise measure.MeasureError(f"SAE did not rise in cycle {index}")
-        at = rise - HEADROOM_BEFORE_SAE_NS
-        for vds, vdsat in pairs:
-            value = (abs(measure.value_at(time, measure.column(table, vds.lower()), at))
-                     - abs(measure.value_at(time, measure.column(table, vdsat.lower()), at)))
-            smallest = value if smallest is None else min(smallest, value)
-    if smallest is None:
+    unselected, selected = None, None
+    for index in reads(program):
+        column = program.cycles[index].column
+        start, stop = program.edge(index), program.edge(index + 1)
+        inside = (time >= start) & (time < stop)
+        at = sae_rise(table, program, index, vdd) - SAMPLE_BEFORE_SAE_NS
+        for array_column in range(st.COLUMNS):
+            for side in ("bl", "blb"):
+                values = measure.column(table, f"v(xm.{side}{array_column})")
+                if array_column % st.BITS == column:
+                    low = measure.value_at(time, values, at)
+                    selected = low if selected is None else min(selected, low)
+                else:
+                    low = float(values[inside].min())
+                    unselected = low if unselected is None else min(unselected, low)
+    if unselected is None:
         raise measure.MeasureError("the program has no read")
-    return smallest
+    return unselected, selected
+
+
+def amplifier_input(table, program, index, bit, vdd):
+    time = table["time"]
+    at = sae_rise(table, program, index, vdd) - SAMPLE_BEFORE_SAE_NS
+    s = measure.value_at(time, measure.column(table, f"v(xm.xslice{bit}.s)"), at)
+    sb = measure.value_at(time, measure.column(table, f"v(xm.xslice{bit}.sb)"), at)
+    return s - sb, at
+
+
+def shares(table, program, vdd):
+    """Share of the selected cell's current difference that reaches each amplifier at SAE.
+
+    The injected read moves V(S) - V(SB) by the injected current times the
+    amplifier's input impedance, and the plain read's V(S) - V(SB) over that
+    impedance is the current difference that the conveyor delivered.
+    """
+    plain, injected = share_cycles(program)
+    for index in (plain, injected):
+        cycle = program.cycles[index]
+        if not cycle.ce or cycle.we or cycle.address != SHARE_ADDRESS:
+            raise measure.MeasureError(f"cycle {index} is not a read of the share address")
+    time = table["time"]
+    row = SHARE_ADDRESS >> 2
+    result = []
+    for bit in range(st.BITS):
+        signal, at = amplifier_input(table, program, plain, bit, vdd)
+        moved, _ = amplifier_input(table, program, injected, bit, vdd)
+        step = abs(moved - signal)
+        if step <= 0.0:
+            raise measure.MeasureError(f"the injected current did not move slice {bit}'s amplifier inputs")
+        impedance = step / (SHARE_INJECT_UA * 1e-6)
+        column = st.array_column(bit, SHARE_ADDRESS & 3)
+        left = abs(measure.value_at(time, measure.column(table, access_current(row, column, "xal").lower()), at))
+        right = abs(measure.value_at(time, measure.column(table, access_current(row, column, "xar").lower()), at))
+        difference = abs(left - right)
+        if difference <= 0.0:
+            raise measure.MeasureError(f"the selected cell of slice {bit} draws no current difference at SAE")
+        result.append(abs(signal) / impedance / difference)
+    return result
+
+
+def cell_misses(samples, program, vdd):
+    """Cell nodes at the end of the run that differ from the replayed program."""
+    _, states = st.replay(program)
+    misses = []
+    for (row, column), value in states[-1].items():
+        for side, target in (("q", value), ("qb", 1 - value)):
+            name = f"cell_end_{row}_{column}_{side}"
+            if name not in samples:
+                raise measure.MeasureError(f"sample {name} is missing")
+            if measure.logic(samples[name], vdd) != target:
+                misses.append(name)
+    return misses
 
 
 def main():
     vdd = measure.supply()
     program = read_program()
     table = measure.load_table(os.path.join(measure.run_folder(), "read.txt"))
+    samples = measure.load_samples(os.path.join(measure.run_folder(), "run.log"))
+    misses = cell_misses(samples, program, vdd)
+    if misses:
+        raise measure.MeasureError(f"{len(misses)} cell nodes differ from the program at the end, first {misses[0]}")
     times = access_times(table, program, vdd)
     for index, value in times:
         print(f"read in cycle {index}: {value:.3f} ns")
-    measure.report("headroom_mv", headroom(table, program, vdd) * 1e3)
+    unselected, selected = bitline_lows(table, program, vdd)
+    measure.report("unselected_bitline_v", unselected)
+    measure.report("selected_bitline_v", selected)
+    for bit, share in enumerate(shares(table, program, vdd)):
+        print(f"slice {bit}: {100 * share:.1f} % of the cell current difference at the amplifier")
+    measure.report("share_pct", 100 * min(shares(table, program, vdd)))
     measure.report("access_ns", max(value for _, value in times))
 
 

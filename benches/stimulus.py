@@ -27,6 +27,7 @@ class Cycle:
     address: int = 0
     data: int = 0
     taken: bool = True  # False where the macro must ignore the access (asleep)
+    high_ns: float = PERIOD_NS / 2  # CLK high time from this cycle's edge
 
     @property
     def row(self):
@@ -165,12 +166,13 @@ def _steps(initial, changes):
 
 
 def clock_changes(program):
-    """Rising edges at each cycle's edge, falling at mid-period; stops during a sleep that says so."""
+    """Rising edges at each cycle's edge, falling after its high time; stops during a sleep that says so."""
     changes = []
     stops = [(s.clock_stop_ns, s.clock_restart_ns) for s in program.sleeps if s.clock_stop_ns is not None]
     for index in range(len(program.cycles) + 1):
         rise = program.edge(index)
-        fall = rise + PERIOD_NS / 2
+        high = program.cycles[index].high_ns if index < len(program.cycles) else PERIOD_NS / 2
+        fall = rise + high
         if any(start <= rise < end for start, end in stops):
             continue
         changes.append((rise, 1))

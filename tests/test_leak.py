@@ -1,22 +1,42 @@
-import numpy as np
 import pytest
 
 import measure
+from gen_decks import leak_program
 from leak import leakage
-from waveforms import grid
 
 
-def test_the_mean_over_the_last_window_ignores_the_entry():
-    time = grid(1016.0, 0.5)
-    macro = np.where(time < 500.0, -50e-6, -1.5e-6)
-    drivers = np.full(time.shape, -0.2e-6)
-    retention, inputs = leakage({"time": time, "i(vsupply)": macro, "i(vdrive)": drivers}, time[-1])
-    assert retention == pytest.approx(1.5, rel=1e-3)
-    assert inputs == pytest.approx(0.2, rel=1e-3)
+def samples_for(stopped_ua, running_ua, end_ns=None):
+    _, windows = leak_program()
+    samples = {"end_s": (end_ns or max(end for _, end in windows.values())) * 1e-9}
+    for name, value in (("stopped", stopped_ua), ("running", running_ua)):
+        start, end = windows[name]
+        samples[f"{name}_vsupply"] = -value * 1e-6 * (end - start) * 1e-9
+        samples[f"{name}_vdrive"] = -0.2e-6 * (end - start) * 1e-9
+    return samples, windows
+
+
+def test_both_currents_come_back_in_microamps():
+    samples, windows = samples_for(1.5, 2.5)
+    currents = leakage(samples, windows)
+    assert currents["stopped_vsupply"] == pytest.approx(1.5, rel=1e-6)
+    assert currents["running_vsupply"] == pytest.approx(2.5, rel=1e-6)
+    assert currents["stopped_vdrive"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_the_windows_are_the_end_of_each_part():
+    _, windows = leak_program()
+    assert windows["stopped"][1] < windows["running"][0]
+    assert windows["running"][1] - windows["running"][0] == pytest.approx(100.0)
 
 
 def test_a_short_run_fails():
-    time = grid(400.0, 0.5)
-    table = {"time": time, "i(vsupply)": 0 * time, "i(vdrive)": 0 * time}
-    with pytest.raises(measure.MeasureError):
-        leakage(table, 1016.0)
+    samples, windows = samples_for(1.5, 2.5, end_ns=400.0)
+    with pytest.raises(measure.MeasureError, match="ends"):
+        leakage(samples, windows)
+
+
+def test_a_missing_charge_fails():
+    samples, windows = samples_for(1.5, 2.5)
+    del samples["running_vsupply"]
+    with pytest.raises(measure.MeasureError, match="missing"):
+        leakage(samples, windows)

@@ -1,9 +1,11 @@
+import numpy as np
 import pytest
 
 import measure
 import stimulus as st
 from gen_decks import read_program
-from read import access_times
+from gen_decks import SHARE_ADDRESS, access_current, share_cycles
+from read import access_times, bitline_lows, shares
 from waveforms import clock, grid, levels
 
 VDD = 1.8
@@ -32,7 +34,7 @@ def read_table(delays, wrong_cycle=None):
 
 
 def test_access_is_the_slowest_read_after_the_first():
-    delays = [1.0, 2.0, 3.1, 2.5, 1.5]
+    delays = [1.0, 2.0, 3.1, 2.5, 1.5, 1.5, 1.5, 1.5, 1.5]
     program, table = read_table(delays)
     times = [value for _, value in access_times(table, program, VDD)]
     assert max(times) == pytest.approx(3.1, abs=0.01)
@@ -40,45 +42,131 @@ def test_access_is_the_slowest_read_after_the_first():
 
 
 def test_the_worst_is_found_in_either_order():
-    program, table = read_table([1.0, 1.2, 1.3, 1.4, 2.9])
+    program, table = read_table([1.0, 1.2, 1.3, 1.4, 2.9, 1.0, 1.0, 1.0, 1.0])
     assert max(v for _, v in access_times(table, program, VDD)) == pytest.approx(2.9, abs=0.01)
-    program, table = read_table([1.0, 2.9, 1.5, 1.4, 1.3])
+    program, table = read_table([1.0, 2.9, 1.5, 1.4, 1.3, 1.0, 1.0, 1.0, 1.0])
     assert max(v for _, v in access_times(table, program, VDD)) == pytest.approx(2.9, abs=0.01)
 
 
 def test_a_wrong_word_fails():
-    program, table = read_table([1.0] * 5, wrong_cycle=6)
+    program, table = read_table([1.0] * 9, wrong_cycle=6)
     with pytest.raises(measure.MeasureError, match="expected"):
         access_times(table, program, VDD)
 
 
 def test_a_missing_output_fails():
-    program, table = read_table([1.0] * 5)
+    program, table = read_table([1.0] * 9)
     del table["v(q2)"]
     with pytest.raises(measure.MeasureError, match="missing"):
         access_times(table, program, VDD)
 
 
-def test_headroom_is_the_smallest_margin_just_before_sae():
-    import numpy as np
+SAE_DELAY_NS = 1.5
 
-    from gen_decks import conveyor_vectors
-    from read import headroom
 
-    program, table = read_table([1.0] * 5)
+def analog_table(signals, injected_step=0.02, cell_ua=(40.0, 0.0), dip=None):
+    """The read program with SAE, bitlines, amplifier inputs and the share cells' access currents.
+
+    signals holds V(S) - V(SB) of each slice in the plain share read; the
+    injected read adds injected_step to it. dip is (cycle, column, volts) for
+    an unselected bitline that falls in that cycle.
+    """
+    program, table = read_table([1.0] * 9)
     time = table["time"]
     sae = []
     for index, cycle in enumerate(program.cycles):
         if cycle.ce and not cycle.we:
-            sae += [(program.edge(index) + 1.0, 1), (program.edge(index) + 2.0, 0)]
+            sae += [(program.edge(index) + SAE_DELAY_NS, 1), (program.edge(index) + 3.0, 0)]
     table["v(xm.sae)"] = levels(time, 0, sae, VDD)
-    vectors = conveyor_vectors()
-    for vds, vdsat in zip(vectors[0::2], vectors[1::2]):
-        table[vds.lower()] = np.full(time.shape, -0.9)
-        table[vdsat.lower()] = np.full(time.shape, -0.3)
-    dip = vectors[4].lower()
-    table[dip] = np.where(abs(time - (program.edge(8) + 0.95)) < 0.1, -0.45, -0.9)
-    assert headroom(table, program, VDD) == pytest.approx(0.15, abs=1e-3)
-    del table[vectors[3].lower()]
-    with pytest.raises(measure.MeasureError):
-        headroom(table, program, VDD)
+    for column in range(st.COLUMNS):
+        for side in ("bl", "blb"):
+            table[f"v(xm.{side}{column})"] = np.full(time.shape, 1.7)
+    if dip is not None:
+        index, column, volts = dip
+        inside = (time > program.edge(index) + 1.0) & (time < program.edge(index) + 2.0)
+        table[f"v(xm.bl{column})"] = np.where(inside, volts, 1.7)
+    plain, injected = share_cycles(program)
+    for bit in range(st.BITS):
+        difference = np.zeros(time.shape)
+        difference[time >= program.edge(plain)] = signals[bit]
+        difference[time >= program.edge(injected)] = signals[bit] + injected_step
+        table[f"v(xm.xslice{bit}.s)"] = 0.3 + difference
+        table[f"v(xm.xslice{bit}.sb)"] = np.full(time.shape, 0.3)
+        column = st.array_column(bit, SHARE_ADDRESS & 3)
+        for side, microamps in zip(("xal", "xar"), cell_ua):
+            table[access_current(SHARE_ADDRESS >> 2, column, side).lower()] = np.full(time.shape, microamps * 1e-6)
+    return program, table
+
+
+def test_share_is_the_signal_over_the_injected_impedance():
+    # 4 uA moved the inputs by 20 mV, so 5 kohm; 50 mV is 10 uA of a 40 uA difference
+    program, table = analog_table([0.05, 0.05, 0.05, 0.05])
+    assert shares(table, program, VDD) == pytest.approx([0.25] * 4, rel=1e-3)
+
+
+def test_the_worst_slice_is_found_and_polarity_does_not_matter():
+    program, table = analog_table([0.05, -0.05, 0.03, 0.06], injected_step=-0.02, cell_ua=(0.0, 40.0))
+    values = shares(table, program, VDD)
+    assert min(values) == pytest.approx(0.15, rel=1e-3)
+    assert values[1] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_a_missing_access_current_fails():
+    program, table = analog_table([0.05] * 4)
+    del table[access_current(SHARE_ADDRESS >> 2, st.array_column(2, SHARE_ADDRESS & 3), "xar").lower()]
+    with pytest.raises(measure.MeasureError, match="missing"):
+        shares(table, program, VDD)
+
+
+def test_no_injected_step_fails():
+    program, table = analog_table([0.05] * 4, injected_step=0.0)
+    with pytest.raises(measure.MeasureError, match="did not move"):
+        shares(table, program, VDD)
+
+
+def test_the_lowest_unselected_bitline_is_found():
+    program, table = analog_table([0.05] * 4, dip=(4, 5, 1.2))
+    unselected, selected = bitline_lows(table, program, VDD)
+    assert unselected == pytest.approx(1.2, abs=1e-6)
+    assert selected == pytest.approx(1.7, abs=1e-6)
+
+
+def test_a_dip_on_the_selected_column_is_not_unselected():
+    # cycle 4 reads column 0, so array column 4 is selected there
+    program, table = analog_table([0.05] * 4, dip=(4, 4, 1.2))
+    unselected, _ = bitline_lows(table, program, VDD)
+    assert unselected == pytest.approx(1.7, abs=1e-6)
+
+
+def end_samples(program, flip=None):
+    from read import cell_misses  # noqa: F401
+    _, states = st.replay(program)
+    samples = {}
+    for (row, column), value in states[-1].items():
+        samples[f"cell_end_{row}_{column}_q"] = VDD * value
+        samples[f"cell_end_{row}_{column}_qb"] = VDD * (1 - value)
+    if flip is not None:
+        samples[flip] = VDD - samples[flip]
+    return samples
+
+
+def test_cells_that_match_the_program_give_no_miss():
+    from read import cell_misses
+    program = read_program()
+    assert cell_misses(end_samples(program), program, VDD) == []
+
+
+def test_the_short_high_write_is_expected_in_the_cells():
+    from read import cell_misses
+    program = read_program()
+    # bottom_left (row 15, column 0) is written 0101 by the last short-high write
+    assert cell_misses(end_samples(program, flip="cell_end_15_0_q"), program, VDD) == ["cell_end_15_0_q"]
+
+
+def test_a_missing_cell_sample_fails():
+    from read import cell_misses
+    program = read_program()
+    samples = end_samples(program)
+    del samples["cell_end_3_7_qb"]
+    with pytest.raises(measure.MeasureError, match="missing"):
+        cell_misses(samples, program, VDD)
