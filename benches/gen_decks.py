@@ -123,7 +123,7 @@ def energy_program():
     return Program(cycles, presets={first: WORD_EVEN, second: WORD_ODD}, windowed=False)
 
 
-WAKE_SLEEP_NS = 1000.0
+WAKE_SLEEP_NS = 200.0  # VDDP falls below 5 % in 43 ns at ss_cold
 WAKE_READS = 6
 WAKE_RESTART_NS = 25.0
 
@@ -329,12 +329,12 @@ def wake_deck():
     program, segments = wake_program()
     step = 0.02
     stop = program.end_ns - st.PERIOD_NS + 1.0
-    vectors = ["v(CLK)", "v(SLEEP)", "v(xm.HOLD)"] + [f"v(Q{bit})" for bit in range(st.BITS)]
+    vectors = ["v(CLK)", "v(SLEEP)", "v(xm.HOLD)", "v(xm.VDDP)"] + [f"v(Q{bit})" for bit in range(st.BITS)]
     control = waveform_control(step, stop, "wake.txt", vectors, largest=0.5)
     for number, segment in enumerate(segments):
         at = program.edge(segment["last_read"] + 1) - CELL_SAMPLE_BEFORE_NS
         control += cell_samples(f"wake{number}", at, step)
-    saved = ["CLK", "SLEEP", "xm.HOLD"] + [f"Q{bit}" for bit in range(st.BITS)] + all_cell_nodes()
+    saved = ["CLK", "SLEEP", "xm.HOLD", "xm.VDDP"] + [f"Q{bit}" for bit in range(st.BITS)] + all_cell_nodes()
     return deck("Volrin wake testbench: three sleeps, entered after a write", program, control, saved)
 
 

@@ -8,6 +8,8 @@ import measure  # noqa: E402
 import stimulus as st  # noqa: E402
 from gen_decks import Q_SAMPLE_BEFORE_NS, wake_program  # noqa: E402
 
+SETTLED_SHARE = 0.05  # VDDP counts as discharged below this share of VDD
+
 
 def read_result(table, program, index, word, vdd):
     """Whether the read is right, and the last Q crossing toward its word, or None."""
@@ -50,6 +52,17 @@ def wake_time(table, program, segment, words, vdd):
     return latest - release
 
 
+def settle_time(table, sleep, vdd):
+    """SLEEP rise to VDDP below SETTLED_SHARE of the supply; the sleep must be long enough for it."""
+    time = table["time"]
+    vddp = measure.column(table, "v(xm.vddp)")
+    settled = measure.first_crossing(time, vddp, SETTLED_SHARE * vdd, -1, sleep.rise_ns, sleep.fall_ns)
+    if settled is None:
+        raise measure.MeasureError(f"VDDP did not fall below {SETTLED_SHARE * vdd:.2f} V in the sleep "
+                                   f"from {sleep.rise_ns:.1f} ns, so the wake starts from a partly charged rail")
+    return settled - sleep.rise_ns
+
+
 def retained(samples, tag, cells, vdd):
     count = 0
     for (row, column), value in cells.items():
@@ -70,10 +83,12 @@ def main():
     program, segments = wake_program()
     words, states = st.replay(program)
     times, kept = [], []
+    settling = [settle_time(table, sleep, vdd) for sleep in program.sleeps]
     for number, segment in enumerate(segments):
         times.append(wake_time(table, program, segment, words, vdd))
         kept.append(retained(samples, f"wake{number}", states[segment["last_read"] + 1], vdd))
         print(f"sleep {number}: wake {times[-1]:.2f} ns, {kept[-1]} bits retained")
+    measure.report("vddp_settle_ns", max(settling))
     measure.report("wake_ns", max(times))
     measure.report("bits_retained", min(kept), 6)
 

@@ -73,3 +73,31 @@ def test_retained_counts_cells_with_both_nodes_right():
     del samples["cell_wake0_0_0_q"]
     with pytest.raises(measure.MeasureError):
         retained(samples, "wake0", cells, VDD)
+
+
+def decay_table(program, settle_ns):
+    """VDDP falling linearly from VDD to 0 over twice settle_ns after each SLEEP rise, then rising at release."""
+    import numpy as np
+
+    time = grid(program.end_ns, 0.02)
+    vddp = np.full(time.shape, VDD)
+    for item in program.sleeps:
+        inside = (time >= item.rise_ns) & (time < item.fall_ns)
+        share = np.clip((time - item.rise_ns) / (2 * settle_ns), 0.0, 1.0)
+        vddp = np.where(inside, VDD * (1 - share), vddp)
+    return {"time": time, "v(xm.vddp)": vddp}
+
+
+def test_settle_time_is_the_fall_to_five_percent():
+    from wake import settle_time
+    program, _ = wake_program()
+    table = decay_table(program, 100.0)
+    assert settle_time(table, program.sleeps[0], VDD) == pytest.approx(190.0, abs=0.1)
+
+
+def test_a_rail_that_never_settles_fails():
+    from wake import settle_time
+    program, _ = wake_program()
+    table = decay_table(program, 10 * (program.sleeps[0].fall_ns - program.sleeps[0].rise_ns))
+    with pytest.raises(measure.MeasureError, match="did not fall"):
+        settle_time(table, program.sleeps[0], VDD)
