@@ -1,19 +1,33 @@
 .subckt power_switch SLEEP CLK IDLE HOLD VDDP VDD VSS
 
-* INPUT INVERTERS
-* clock_b is wider, as it drives the set, reset and low-time stacks
+* SLEEP INVERTER
 Xsleep_n sleep_b SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsleep_p sleep_b SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xclock_n clock_b CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* CLOCK GATE
+* CLK is blocked here once HOLD is latched with SLEEP high, so a running clock
+* toggles nothing on VDD during sleep. clock_run rises with SLEEP falling, before
+* the arming and reset paths need the clock. A glitch on clock_b at that moment
+* is harmless, because set, blanking and reset all wait on SLEEP or wake_done.
+Xrun_hold clock_run hold_state run_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+Xrun_sleep run_mid SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+Xrun_hold_p clock_run hold_state VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrun_sleep_p clock_run SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clock_b is wide, as it drives the set, reset and low-time stacks
+Xclock_n clock_b clock_run clock_mid VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97
+Xclock_clk_n clock_mid CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.97 ps=3.94
 Xclock_p clock_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xclock_run_p clock_b clock_run VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xclock_g_n clock_g clock_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclock_g_p clock_g clock_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BLANKING AFTER THE RISING CLOCK EDGE
 * L = 4 against the capacitor gives about 1.5 ns at ss_cold and 0.9 ns at
 * ff_hot. The long device sits on SLEEP, so the chain stays quiet while
 * awake and no channel charge is drawn from blank_slow at the edge.
-Xblank_clock blank_slow CLK blank_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+Xblank_clock blank_slow clock_g blank_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 Xblank_sleep blank_mid SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-Xblank_clock_p blank_slow CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xblank_clock_p blank_slow clock_g VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xblank_sleep_p blank_slow SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xblank_cap VSS blank_slow VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlate_n clock_late blank_slow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -113,10 +127,10 @@ Xstop2_inv_p clock_stopped stop_slow2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0
 * over, so the reset below waits for the next falling edge. Minimum devices,
 * as a clock phase of slack follows.
 Xarm_wake arm_set_b wake_done arm_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
-Xarm_clock arm_mid CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+Xarm_clock arm_mid clock_g VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 Xarm_stop arm_mid clock_stopped VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 Xarm_wake_p arm_set_b wake_done VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xarm_clock_p arm_set_b CLK arm_mid_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+Xarm_clock_p arm_set_b clock_g arm_mid_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 Xarm_stop_p arm_mid_p clock_stopped VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 Xarmed_set armed arm_set_b armed_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 Xarmed_back armed_mid armed_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42

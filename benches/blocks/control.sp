@@ -7,6 +7,7 @@ control and row decoder with the cell array
 * SUPPLIES
 Vsup sup 0 {vdd}
 Rvddp sup vddp 1
+Rvddc sup vddc 1
 Rvdd sup vdd 1
 Vdrv vdrv 0 {vdd}
 
@@ -44,60 +45,75 @@ Vd3 d3_s 0 pwl(0.0000n 0 2.5000n 0 2.6000n {vdd} 22.5000n {vdd} 22.6000n 0 52.50
 Xbd3 d3_s 0 0 vdrv vdrv d3 sky130_fd_sc_hd__buf_2
 
 * DEVICES UNDER TEST
-Xc clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 hold idle ra0 ra1 ra2 ra3 rab0 rab1 rab2 rab3 cs0 cs1 cs2 cs3 preb wlen sae lat wen dr0 dr1 dr2 dr3 vddp 0 control
+Xc clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 hold idle ra0 ra1 ra2 ra3 rab0 rab1 rab2 rab3 cs0 cs1 cs2 cs3 preb wlen sae lat wen dr0 dr1 dr2 dr3 vddc 0 control
 Xd ra0 ra1 ra2 ra3 rab0 rab1 rab2 rab3 wlen hold wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vdd 0 row_decoder
 Xa bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 array
 
 * LOADS
-* slices and wire on the control outputs
-Ccs0 cs0 0 100f
-Ccs1 cs1 0 100f
-Ccs2 cs2 0 100f
-Ccs3 cs3 0 100f
-Cpreb preb 0 250f
-Csae sae 0 80f
-Clat lat 0 80f
-Cwen wen 0 80f
+* Gate loads of the four slices at about 1.15 fF per um of gate, and 10 fF of wire
+* along them: PREB 4 x 4 um, each CS 4 x 6.6 um less the stand-in buffer below,
+* SAE, LAT and WEN 4 x 4.5 um.
+Ccs0 cs0 0 38f
+Ccs1 cs1 0 38f
+Ccs2 cs2 0 38f
+Ccs3 cs3 0 38f
+Cpreb preb 0 28f
+Csae sae 0 31f
+Clat lat 0 31f
+Cwen wen 0 31f
 Cdr0 dr0 0 20f
 Cdr1 dr1 0 20f
 Cdr2 dr2 0 20f
 Cdr3 dr3 0 20f
 Cidle idle 0 5f
-* Bitline precharge stands in for the slices, so the unselected columns discharge as in the macro.
-* A kit buffer keeps its gates off PREB, which carries the slice load above.
-Xpbuf preb 0 0 vdrv vdrv preb_bench sky130_fd_sc_hd__buf_8
-Xpbl0 bl0 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb0 blb0 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl1 bl1 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb1 blb1 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl2 bl2 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb2 blb2 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl3 bl3 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb3 blb3 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl4 bl4 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb4 blb4 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl5 bl5 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb5 blb5 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl6 bl6 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb6 blb6 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl7 bl7 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb7 blb7 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl8 bl8 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb8 blb8 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl9 bl9 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb9 blb9 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl10 bl10 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb10 blb10 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl11 bl11 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb11 blb11 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl12 bl12 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb12 blb12 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl13 bl13 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb13 blb13 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl14 bl14 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb14 blb14 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpbl15 bl15 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpblb15 blb15 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire from the control block to the decoder
+Cwlen wlen 0 4f
+Cra0 ra0 0 4f
+Cra1 ra1 0 4f
+Cra2 ra2 0 4f
+Cra3 ra3 0 4f
+Crab0 rab0 0 4f
+Crab1 rab1 0 4f
+Crab2 rab2 0 4f
+Crab3 rab3 0 4f
+* Bitline precharge stands in for the slices, switched by each column's own CS, so the
+* unselected columns keep precharge on as in the macro. Kit buffers keep the gates off CS.
+Xcbuf0 cs0 0 0 vdrv vdrv cs0_bench sky130_fd_sc_hd__buf_2
+Xcbuf1 cs1 0 0 vdrv vdrv cs1_bench sky130_fd_sc_hd__buf_2
+Xcbuf2 cs2 0 0 vdrv vdrv cs2_bench sky130_fd_sc_hd__buf_2
+Xcbuf3 cs3 0 0 vdrv vdrv cs3_bench sky130_fd_sc_hd__buf_2
+Xpbl0 bl0 cs0_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb0 blb0 cs0_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl1 bl1 cs1_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb1 blb1 cs1_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl2 bl2 cs2_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb2 blb2 cs2_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl3 bl3 cs3_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb3 blb3 cs3_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl4 bl4 cs0_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb4 blb4 cs0_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl5 bl5 cs1_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb5 blb5 cs1_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl6 bl6 cs2_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb6 blb6 cs2_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl7 bl7 cs3_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb7 blb7 cs3_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl8 bl8 cs0_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb8 blb8 cs0_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl9 bl9 cs1_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb9 blb9 cs1_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl10 bl10 cs2_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb10 blb10 cs2_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl11 bl11 cs3_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb11 blb11 cs3_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl12 bl12 cs0_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb12 blb12 cs0_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl13 bl13 cs1_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb13 blb13 cs1_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl14 bl14 cs2_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb14 blb14 cs2_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpbl15 bl15 cs3_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpblb15 blb15 cs3_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INITIAL STATE
 * a row-plus-column checkerboard, and one state for each replica cell
@@ -124,7 +140,7 @@ Xpblb15 blb15 preb_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 
 .control
 set num_threads=1
-save clk preb wlen sae lat wen idle dr0 dr1 dr2 dr3 cs0 cs1 cs2 cs3 ra0 ra1 ra2 ra3 xc.al0 xc.al1 xc.act wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+save clk preb wlen sae lat wen idle xc.rbl xc.zs xc.open dr0 dr1 dr2 dr3 cs0 cs1 cs2 cs3 ra0 ra1 ra2 ra3 xc.al0 xc.al1 xc.act wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 run
 let vh = vsup/2
 
@@ -159,6 +175,10 @@ let wlr_max = 0
 let wlw_min = 100
 let wlenw_min = 100
 let cs_max = 0
+let cs_lead_min = 100
+let cs_lead_max = -100
+let fall_gap_min = 100
+let fall_gap_max = -100
 let wen_lead = 100
 let wen_lag = 100
 let drbad = 0
@@ -299,6 +319,10 @@ while cy lt ncyc
       let sae_gap_max = max(sae_gap_max, (tsr - tlr)*1e9)
       let wlr_min = min(wlr_min, wlw)
       let wlr_max = max(wlr_max, wlw)
+      let cs_lead_min = min(cs_lead_min, (tlr - tcs)*1e9)
+      let cs_lead_max = max(cs_lead_max, (tlr - tcs)*1e9)
+      let fall_gap_min = min(fall_gap_min, (tlf - tsr)*1e9)
+      let fall_gap_max = max(fall_gap_max, (tlf - tsr)*1e9)
     end
   end
   let cy = cy + 1
@@ -316,6 +340,10 @@ echo "sae_after_wl_max_ns = $&sae_gap_max"
 echo "read_wl_width_min_ns = $&wlr_min"
 echo "read_wl_width_max_ns = $&wlr_max"
 echo "cs_rise_ns = $&cs_max"
+echo "cs_before_wl_min_ns = $&cs_lead_min"
+echo "cs_before_wl_max_ns = $&cs_lead_max"
+echo "wl_fall_after_sae_min_ns = $&fall_gap_min"
+echo "wl_fall_after_sae_max_ns = $&fall_gap_max"
 echo "wen_rise_ns = $&wen_max"
 echo "write_preb_ns = $&wr_preb"
 echo "wen_before_wl_min_ns = $&wen_lead"

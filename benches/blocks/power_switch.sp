@@ -74,9 +74,10 @@ meas tran idle_up when v(idle)=$&vh rise=1 td=22n
 meas tran hr when v(hold)=$&vh rise=1
 let entry_running_ns = (hr - sr) * 1e9
 let entry_after_idle_ns = (hr - idle_up) * 1e9
-meas tran ce when v(clk)=$&vh rise=1 td=29n
-meas tran cl when v(xdut.clock_late)=$&vh rise=1 td=29n
-let blank_ns = (cl - ce) * 1e9
+* CLK is already high when SLEEP rises, so the blanking window runs from SLEEP.
+* The later edges are gated off once HOLD is set and show no window.
+meas tran cl when v(xdut.clock_late)=$&vh rise=1 td=20n
+let blank_ns = (cl - sr) * 1e9
 meas tran isleep avg i(vsup) from=925n to=1025n
 let sleep_ua = -isleep * 1e6
 meas tran vddp_sleep find v(vddp) at=1020n
@@ -86,6 +87,20 @@ echo "entry_after_idle_ns = $&entry_after_idle_ns"
 echo "blank_ns = $&blank_ns"
 echo "sleep_ua = $&sleep_ua"
 echo "vddp_sleep_mv = $&vddp_sleep_mv"
+destroy all
+
+* THE SAME SLEEP WITH THE CLOCK RUNNING AT 100 MHZ
+alterparam clk_off = 2000n
+reset
+tran 20p 1025n 0 100p
+meas tran hr when v(hold)=$&vh rise=1
+meas tran isleep avg i(vsup) from=925n to=1025n
+* the tenth edge in the window, so a stopped clock voids the figure
+meas tran tclk10 when v(clk)=$&vh rise=10 td=925n
+let clock_edges_ns = (tclk10 - 925n) * 1e9
+let sleep_running_ua = -isleep * 1e6
+echo "sleep_clock_10th_edge_ns = $&clock_edges_ns"
+echo "sleep_running_ua = $&sleep_running_ua"
 destroy all
 
 * RELEASE AT TWO CLOCK PHASES, ENTRY WITH THE CLOCK STOPPED
