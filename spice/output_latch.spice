@@ -10,7 +10,8 @@ XLN LATB LAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * PMOS inputs, and not from a logic threshold on one node. Each output goes
 * high only while its side carries 1.5 times the other side's current, so
 * both stay low until the amplifier has split. S and SB see the same gates.
-XT T LATB VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT TP LATB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2175 pd=3.58 ps=1.79
+XTE T LATD TP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
 XA1 DA S T VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XA2 ZSB S T VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB1 DB SB T VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -22,6 +23,17 @@ XNMB ZS DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.3 ad=0.1827 as=0.1827 pd=1
 * outputs held low while LAT is low
 XNRA ZSB LATB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNRB ZS LATB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* TAIL WINDOW
+* The tail conducts only until LATD follows LAT through three slow inverters.
+* Once the set-reset latch has flipped, the comparator would otherwise draw
+* its full tail current for the rest of the access.
+XF1P F1 LATB VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF1N F1 LATB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF2P F2 F1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF2N F2 F1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF3P LATD F2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF3N LATD F2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SET-RESET LATCH, X = NOR(ZSB, XB), XB = NOR(ZS, X)
 XXP1 XP ZSB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58

@@ -4,10 +4,12 @@
 .option klu
 
 * TIMING, tt targets from the clock edge of each 10 ns cycle
-* PWL edges lead the targets by the kit buffer delay
+* PWL edges lead the targets by the kit buffer delay. CS and PREB rise 0.15 ns
+* ahead of the wordline, and a read's wordline falls 0.1 ns after SAE, as it
+* does through the control block and the decoder.
 .param tbuf=0.08n tbufwl=0.1n
-.param ton=0.3n twl=0.6n toff=2.5n
-.param sae_d=0.4n lat_d=0.3n
+.param twl=0.6n ton={twl-0.15n} toff=2.5n
+.param sae_d=0.3n lat_d=0.3n
 .param tsae={twl+sae_d} tlat={tsae+lat_d} twlr={tsae+0.1n} twlw={twl+0.6n}
 .param thold=93n
 
@@ -165,7 +167,7 @@ let vlo = 0.1*vsup
 * with LAT at its closest, until a read fails.
 let earliest_sae_ns = -1
 let searching = 0
-foreach sae_delay 0.4n 0.3n 0.2n 0.1n 0.05n 0 -0.05n -0.1n -0.15n -0.2n
+foreach sae_delay 0.3n 0.25n 0.2n 0.15n 0.1n 0.05n 0
   if searching eq 0
     let tstop = 100n
   else
@@ -175,7 +177,7 @@ foreach sae_delay 0.4n 0.3n 0.2n 0.1n 0.05n 0 -0.05n -0.1n -0.15n -0.2n
     let tstop = 90n
   end
   * reset drops the save list, so it is given for every pass
-  save v(q) v(sae) v(wl0) v(wl15) v(xdut.s) v(xdut.sb) v(vddp)
+  save v(q) v(sae) v(wl0) v(wl15) v(xdut.s) v(xdut.sb) v(vddp) i(vvddp) i(vvdd)
   save v(bl0) v(blb0) v(bl3) v(blb3)
   save v(xr0c0.q) v(xr0c0.qb) v(xr15c3.q) v(xr15c3.qb)
   save @m.xdut.xconv.xpl.msky130_fd_pr__pfet_01v8[id] @m.xdut.xconv.xpr.msky130_fd_pr__pfet_01v8[id]
@@ -298,6 +300,19 @@ foreach sae_delay 0.4n 0.3n 0.2n 0.1n 0.05n 0 -0.05n -0.1n -0.15n -0.2n
   * FIGURES
   if searching eq 0
     meas tran qheld find v(q) at=99n
+
+    * ENERGY OF THE READ IN CYCLE 4
+    * VDDP from the wordline to SAE and over the whole cycle, and VDD, which
+    * carries the Q driver and the cells
+    meas tran twl4 when v(wl0)=vh rise=1 td=40n
+    meas tran tsae4 when v(sae)=vh rise=1 td=40n
+    meas tran qwin integ i(vvddp) from=$&twl4 to=$&tsae4
+    meas tran qcyc integ i(vvddp) from=40n to=50n
+    meas tran qvdd integ i(vvdd) from=40n to=50n
+    let window_fj = -qwin*vsup*1e15
+    let read_fj = -qcyc*vsup*1e15
+    let vdd_fj = -qvdd*vsup*1e15
+    print window_fj read_fj vdd_fj
     let hold_ok = qheld lt vlo
     let q_delay_ns = q_delay*1e9
     let diff_ua = diff_min*1e6

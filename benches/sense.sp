@@ -1,0 +1,273 @@
+* Volrin sense margin of one bit slice with the control block and decoder
+* margin = differential current at the amplifier at SAE less the input-referred offset current, at the worse polarity, so a wrong decision reads at or below zero
+.include spice/bit_slice.spice
+.csparam vsup={vdd}
+.option klu
+.param iflip1=0 iflip0=0
+
+* SUPPLIES
+vsup sup 0 {vdd}
+rvddp sup vddp 1
+rvdd sup vdd 1
+vdrv vdrv 0 {vdd}
+
+* INPUT DRIVERS
+* Two reads of column 0: row 0 (stores 1) at 1.3 ns and row 15 (stores 0) at
+* 6.8 ns. The address changes while the first access is still in flight, which
+* the closed input latches allow. HOLD is high for the first 0.3 ns because
+* the operating point can leave the control block's latches in any state.
+vclk clk_s 0 pwl(0 0 1.25n 0 1.35n {vdd} 3.75n {vdd} 3.85n 0 6.75n 0 6.85n {vdd})
+xbclk clk_s 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
+vce ce_s 0 {vdd}
+xbce ce_s 0 0 vdrv vdrv ce sky130_fd_sc_hd__buf_2
+vwe we_s 0 0
+xbwe we_s 0 0 vdrv vdrv we sky130_fd_sc_hd__buf_2
+vhold hold_s 0 pwl(0 {vdd} 0.25n {vdd} 0.35n 0)
+xbhold hold_s 0 0 vdrv vdrv hold sky130_fd_sc_hd__buf_2
+vrow row_s 0 pwl(0 0 3.75n 0 3.85n {vdd})
+xba0 0 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
+xba1 0 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
+xba2 row_s 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
+xba3 row_s 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
+xba4 row_s 0 0 vdrv vdrv a4 sky130_fd_sc_hd__buf_2
+xba5 row_s 0 0 vdrv vdrv a5 sky130_fd_sc_hd__buf_2
+xbd0 0 0 0 vdrv vdrv d0 sky130_fd_sc_hd__buf_2
+xbd1 0 0 0 vdrv vdrv d1 sky130_fd_sc_hd__buf_2
+xbd2 0 0 0 vdrv vdrv d2 sky130_fd_sc_hd__buf_2
+xbd3 0 0 0 vdrv vdrv d3 sky130_fd_sc_hd__buf_2
+
+* CONTROL, DECODER AND SLICE
+xc clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 hold idle ra0 ra1 ra2 ra3 rab0 rab1 rab2 rab3 cs0 cs1 cs2 cs3 preb wlen sae lat wen dr0 dr1 dr2 dr3 vddp 0 control
+xd ra0 ra1 ra2 ra3 rab0 rab1 rab2 rab3 wlen hold wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vdd 0 row_decoder
+xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cs0 cs1 cs2 cs3 preb sae lat wen dr0 hold q vddp vdd 0 bit_slice
+
+* LOADS
+* the other three slices and the wire on the control lines
+ccs0 cs0 0 28f
+ccs1 cs1 0 28f
+ccs2 cs2 0 28f
+ccs3 cs3 0 28f
+cpreb preb 0 22f
+csae sae 0 22f
+clat lat 0 22f
+cwen wen 0 22f
+cdr dr1 0 20f
+* the other twelve cells of each row and the strap
+cwl0 wl0 0 73.6f
+cwl1 wl1 0 73.6f
+cwl2 wl2 0 73.6f
+cwl3 wl3 0 73.6f
+cwl4 wl4 0 73.6f
+cwl5 wl5 0 73.6f
+cwl6 wl6 0 73.6f
+cwl7 wl7 0 73.6f
+cwl8 wl8 0 73.6f
+cwl9 wl9 0 73.6f
+cwl10 wl10 0 73.6f
+cwl11 wl11 0 73.6f
+cwl12 wl12 0 73.6f
+cwl13 wl13 0 73.6f
+cwl14 wl14 0 73.6f
+cwl15 wl15 0 73.6f
+* bitline wire
+cbl0 bl0 0 9.6f
+cblb0 blb0 0 9.6f
+cbl1 bl1 0 9.6f
+cblb1 blb1 0 9.6f
+cbl2 bl2 0 9.6f
+cblb2 blb2 0 9.6f
+cbl3 bl3 0 9.6f
+cblb3 blb3 0 9.6f
+xqload q 0 0 vdd vdd qload sky130_fd_sc_hd__inv_4
+cq q 0 10f
+
+* CELLS
+xr0c0 bl0 blb0 wl0 vdd 0 bitcell
+xr0c1 bl1 blb1 wl0 vdd 0 bitcell
+xr0c2 bl2 blb2 wl0 vdd 0 bitcell
+xr0c3 bl3 blb3 wl0 vdd 0 bitcell
+xr1c0 bl0 blb0 wl1 vdd 0 bitcell
+xr1c1 bl1 blb1 wl1 vdd 0 bitcell
+xr1c2 bl2 blb2 wl1 vdd 0 bitcell
+xr1c3 bl3 blb3 wl1 vdd 0 bitcell
+xr2c0 bl0 blb0 wl2 vdd 0 bitcell
+xr2c1 bl1 blb1 wl2 vdd 0 bitcell
+xr2c2 bl2 blb2 wl2 vdd 0 bitcell
+xr2c3 bl3 blb3 wl2 vdd 0 bitcell
+xr3c0 bl0 blb0 wl3 vdd 0 bitcell
+xr3c1 bl1 blb1 wl3 vdd 0 bitcell
+xr3c2 bl2 blb2 wl3 vdd 0 bitcell
+xr3c3 bl3 blb3 wl3 vdd 0 bitcell
+xr4c0 bl0 blb0 wl4 vdd 0 bitcell
+xr4c1 bl1 blb1 wl4 vdd 0 bitcell
+xr4c2 bl2 blb2 wl4 vdd 0 bitcell
+xr4c3 bl3 blb3 wl4 vdd 0 bitcell
+xr5c0 bl0 blb0 wl5 vdd 0 bitcell
+xr5c1 bl1 blb1 wl5 vdd 0 bitcell
+xr5c2 bl2 blb2 wl5 vdd 0 bitcell
+xr5c3 bl3 blb3 wl5 vdd 0 bitcell
+xr6c0 bl0 blb0 wl6 vdd 0 bitcell
+xr6c1 bl1 blb1 wl6 vdd 0 bitcell
+xr6c2 bl2 blb2 wl6 vdd 0 bitcell
+xr6c3 bl3 blb3 wl6 vdd 0 bitcell
+xr7c0 bl0 blb0 wl7 vdd 0 bitcell
+xr7c1 bl1 blb1 wl7 vdd 0 bitcell
+xr7c2 bl2 blb2 wl7 vdd 0 bitcell
+xr7c3 bl3 blb3 wl7 vdd 0 bitcell
+xr8c0 bl0 blb0 wl8 vdd 0 bitcell
+xr8c1 bl1 blb1 wl8 vdd 0 bitcell
+xr8c2 bl2 blb2 wl8 vdd 0 bitcell
+xr8c3 bl3 blb3 wl8 vdd 0 bitcell
+xr9c0 bl0 blb0 wl9 vdd 0 bitcell
+xr9c1 bl1 blb1 wl9 vdd 0 bitcell
+xr9c2 bl2 blb2 wl9 vdd 0 bitcell
+xr9c3 bl3 blb3 wl9 vdd 0 bitcell
+xr10c0 bl0 blb0 wl10 vdd 0 bitcell
+xr10c1 bl1 blb1 wl10 vdd 0 bitcell
+xr10c2 bl2 blb2 wl10 vdd 0 bitcell
+xr10c3 bl3 blb3 wl10 vdd 0 bitcell
+xr11c0 bl0 blb0 wl11 vdd 0 bitcell
+xr11c1 bl1 blb1 wl11 vdd 0 bitcell
+xr11c2 bl2 blb2 wl11 vdd 0 bitcell
+xr11c3 bl3 blb3 wl11 vdd 0 bitcell
+xr12c0 bl0 blb0 wl12 vdd 0 bitcell
+xr12c1 bl1 blb1 wl12 vdd 0 bitcell
+xr12c2 bl2 blb2 wl12 vdd 0 bitcell
+xr12c3 bl3 blb3 wl12 vdd 0 bitcell
+xr13c0 bl0 blb0 wl13 vdd 0 bitcell
+xr13c1 bl1 blb1 wl13 vdd 0 bitcell
+xr13c2 bl2 blb2 wl13 vdd 0 bitcell
+xr13c3 bl3 blb3 wl13 vdd 0 bitcell
+xr14c0 bl0 blb0 wl14 vdd 0 bitcell
+xr14c1 bl1 blb1 wl14 vdd 0 bitcell
+xr14c2 bl2 blb2 wl14 vdd 0 bitcell
+xr14c3 bl3 blb3 wl14 vdd 0 bitcell
+xr15c0 bl0 blb0 wl15 vdd 0 bitcell
+xr15c1 bl1 blb1 wl15 vdd 0 bitcell
+xr15c2 bl2 blb2 wl15 vdd 0 bitcell
+xr15c3 bl3 blb3 wl15 vdd 0 bitcell
+
+* INJECTED CURRENT
+* Drawn from S into SB against a stored 1 in the first read, and the other way
+* against a stored 0 in the second, only while the selected wordline is up,
+* which is when the cell's own current flows.
+vwin1 win1 0 pwl(0 1 6.3n 1 6.4n 0)
+binj xslice.s xslice.sb i = 0.5*(v(win1)*{iflip1}*(v(wl0) > {0.5*vdd} ? 1 : 0) - (1 - v(win1))*{iflip0}*(v(wl15) > {0.5*vdd} ? 1 : 0))
+
+* INITIAL STATE
+* a checkerboard with row 0 column 0 at 1 and row 15 column 0 at 0, and the replica cells
+.ic v(xr0c0.q)={vdd} v(xr0c0.qb)=0 v(xr0c1.q)={vdd} v(xr0c1.qb)=0 v(xr0c2.q)=0 v(xr0c2.qb)={vdd} v(xr0c3.q)={vdd} v(xr0c3.qb)=0
+.ic v(xr1c0.q)={vdd} v(xr1c0.qb)=0 v(xr1c1.q)=0 v(xr1c1.qb)={vdd} v(xr1c2.q)={vdd} v(xr1c2.qb)=0 v(xr1c3.q)=0 v(xr1c3.qb)={vdd}
+.ic v(xr2c0.q)=0 v(xr2c0.qb)={vdd} v(xr2c1.q)={vdd} v(xr2c1.qb)=0 v(xr2c2.q)=0 v(xr2c2.qb)={vdd} v(xr2c3.q)={vdd} v(xr2c3.qb)=0
+.ic v(xr3c0.q)={vdd} v(xr3c0.qb)=0 v(xr3c1.q)=0 v(xr3c1.qb)={vdd} v(xr3c2.q)={vdd} v(xr3c2.qb)=0 v(xr3c3.q)=0 v(xr3c3.qb)={vdd}
+.ic v(xr4c0.q)=0 v(xr4c0.qb)={vdd} v(xr4c1.q)={vdd} v(xr4c1.qb)=0 v(xr4c2.q)=0 v(xr4c2.qb)={vdd} v(xr4c3.q)={vdd} v(xr4c3.qb)=0
+.ic v(xr5c0.q)={vdd} v(xr5c0.qb)=0 v(xr5c1.q)=0 v(xr5c1.qb)={vdd} v(xr5c2.q)={vdd} v(xr5c2.qb)=0 v(xr5c3.q)=0 v(xr5c3.qb)={vdd}
+.ic v(xr6c0.q)=0 v(xr6c0.qb)={vdd} v(xr6c1.q)={vdd} v(xr6c1.qb)=0 v(xr6c2.q)=0 v(xr6c2.qb)={vdd} v(xr6c3.q)={vdd} v(xr6c3.qb)=0
+.ic v(xr7c0.q)={vdd} v(xr7c0.qb)=0 v(xr7c1.q)=0 v(xr7c1.qb)={vdd} v(xr7c2.q)={vdd} v(xr7c2.qb)=0 v(xr7c3.q)=0 v(xr7c3.qb)={vdd}
+.ic v(xr8c0.q)=0 v(xr8c0.qb)={vdd} v(xr8c1.q)={vdd} v(xr8c1.qb)=0 v(xr8c2.q)=0 v(xr8c2.qb)={vdd} v(xr8c3.q)={vdd} v(xr8c3.qb)=0
+.ic v(xr9c0.q)={vdd} v(xr9c0.qb)=0 v(xr9c1.q)=0 v(xr9c1.qb)={vdd} v(xr9c2.q)={vdd} v(xr9c2.qb)=0 v(xr9c3.q)=0 v(xr9c3.qb)={vdd}
+.ic v(xr10c0.q)=0 v(xr10c0.qb)={vdd} v(xr10c1.q)={vdd} v(xr10c1.qb)=0 v(xr10c2.q)=0 v(xr10c2.qb)={vdd} v(xr10c3.q)={vdd} v(xr10c3.qb)=0
+.ic v(xr11c0.q)={vdd} v(xr11c0.qb)=0 v(xr11c1.q)=0 v(xr11c1.qb)={vdd} v(xr11c2.q)={vdd} v(xr11c2.qb)=0 v(xr11c3.q)=0 v(xr11c3.qb)={vdd}
+.ic v(xr12c0.q)=0 v(xr12c0.qb)={vdd} v(xr12c1.q)={vdd} v(xr12c1.qb)=0 v(xr12c2.q)=0 v(xr12c2.qb)={vdd} v(xr12c3.q)={vdd} v(xr12c3.qb)=0
+.ic v(xr13c0.q)={vdd} v(xr13c0.qb)=0 v(xr13c1.q)=0 v(xr13c1.qb)={vdd} v(xr13c2.q)={vdd} v(xr13c2.qb)=0 v(xr13c3.q)=0 v(xr13c3.qb)={vdd}
+.ic v(xr14c0.q)=0 v(xr14c0.qb)={vdd} v(xr14c1.q)={vdd} v(xr14c1.qb)=0 v(xr14c2.q)=0 v(xr14c2.qb)={vdd} v(xr14c3.q)={vdd} v(xr14c3.qb)=0
+.ic v(xr15c0.q)=0 v(xr15c0.qb)={vdd} v(xr15c1.q)=0 v(xr15c1.qb)={vdd} v(xr15c2.q)={vdd} v(xr15c2.qb)=0 v(xr15c3.q)=0 v(xr15c3.qb)={vdd}
+.ic v(xc.xrc0.q)=0 v(xc.xrc1.q)=0 v(xc.xrc2.q)=0 v(xc.xrc3.q)=0 v(xc.xrc4.q)=0 v(xc.xrc5.q)=0 v(xc.xrc6.q)=0 v(xc.xrc7.q)=0 v(xc.xrc8.q)=0 v(xc.xrc9.q)=0 v(xc.xrc10.q)=0 v(xc.xrc11.q)=0 v(xc.xrc12.q)=0 v(xc.xrc13.q)=0 v(xc.xrc14.q)=0 v(xc.xrc15.q)=0
+
+.control
+set num_threads=1
+let vh = vsup/2
+
+* BISECTION
+* Each pass reads both polarities with their own injected current. A pass
+* whose decision holds raises the lower bound of that polarity, one that
+* flips lowers the upper bound. The first pass has no injection, so it
+* settles the sign of the margin, and gives the cell currents at SAE.
+let lo1 = -20e-6
+let hi1 = 108e-6
+let lo0 = -20e-6
+let hi0 = 108e-6
+let cell1 = 0
+let cell0 = 0
+let slo1 = -9
+let shi1 = 9
+let slo0 = -9
+let shi0 = 9
+let passes = 0
+let pass = 0
+while pass lt 6
+  if pass eq 0
+    let try1 = 0
+    let try0 = 0
+  else
+    let try1 = (lo1 + hi1)/2
+    let try0 = (lo0 + hi0)/2
+  end
+  alterparam iflip1 = $&try1
+  alterparam iflip0 = $&try0
+  reset
+  save v(sae) v(xslice.s) v(xslice.sb) @m.xr0c0.xal.msky130_fd_pr__nfet_01v8[id] @m.xr0c0.xar.msky130_fd_pr__nfet_01v8[id] @m.xr15c0.xal.msky130_fd_pr__nfet_01v8[id] @m.xr15c0.xar.msky130_fd_pr__nfet_01v8[id]
+  tran 10p 9.7n 0 50p
+  let ts1 = -1
+  let ts0 = -1
+  let d1 = 0
+  let d0 = 0
+  meas tran ts1 when v(sae)=$&vh rise=1 td=1.3n
+  meas tran ts0 when v(sae)=$&vh rise=1 td=6.8n
+  if (ts1 lt 1.3n) or (ts1 gt 5.3n) or (ts0 lt 6.8n) or (ts0 gt 9n)
+    break
+  end
+
+  * the amplifier's decision 0.6 ns after SAE, a split under 0.1 V counts as lost
+  let tj1 = ts1 + 0.6n
+  let tj0 = ts0 + 0.6n
+  let split = v(xslice.s) - v(xslice.sb)
+  meas tran d1 find split at=$&tj1
+  meas tran d0 find split at=$&tj0
+  let d0 = -d0
+  if pass eq 0
+    let c1 = abs(@m.xr0c0.xar.msky130_fd_pr__nfet_01v8[id]) - abs(@m.xr0c0.xal.msky130_fd_pr__nfet_01v8[id])
+    let c0 = abs(@m.xr15c0.xal.msky130_fd_pr__nfet_01v8[id]) - abs(@m.xr15c0.xar.msky130_fd_pr__nfet_01v8[id])
+    meas tran cell1 find c1 at=$&ts1
+    meas tran cell0 find c0 at=$&ts0
+  end
+  let held1 = d1 gt 0.1
+  let held0 = d0 gt 0.1
+  if held1
+    let lo1 = try1
+    let slo1 = d1
+  else
+    let hi1 = try1
+    let shi1 = d1
+  end
+  if held0
+    let lo0 = try0
+    let slo0 = d0
+  else
+    let hi0 = try0
+    let shi0 = d0
+  end
+  let passes = passes + 1
+  let pass = pass + 1
+end
+
+* FIGURES
+* The flip current of each polarity lies in its last bracket, where the split
+* crosses the 0.1 V limit between the two ends. It is placed by interpolating
+* that split, or in the middle when an end was never simulated. Their mean is the
+* differential current at SAE and half their difference the offset. A pass
+* that could not be judged leaves the margin far negative.
+let cross1 = (slo1 gt 0.1) and (shi1 le 0.1)
+let cross0 = (slo0 gt 0.1) and (shi0 le 0.1)
+let flip1 = cross1*(lo1 + (hi1 - lo1)*(slo1 - 0.1)/(slo1 - shi1 + 1e-12)) + (1 - cross1)*(lo1 + hi1)/2
+let flip0 = cross0*(lo0 + (hi0 - lo0)*(slo0 - 0.1)/(slo0 - shi0 + 1e-12)) + (1 - cross0)*(lo0 + hi0)/2
+let worse = (flip1 lt flip0)*flip1 + (flip1 ge flip0)*flip0
+let margin_ua = (passes eq 6)*worse*1e6 + (passes lt 6)*(-1000)
+let flip1_ua = flip1*1e6
+let flip0_ua = flip0*1e6
+let offset_ua = (flip0 - flip1)/2*1e6
+let cell_ua = (cell1 + cell0)/2*1e6
+let share_pct = 100*(flip1 + flip0)/(cell1 + cell0)
+print margin_ua flip1_ua flip0_ua offset_ua cell_ua share_pct passes
+.endc
+.end
