@@ -14,6 +14,7 @@ CELL_SAMPLE_BEFORE_NS = 0.3
 WORD_EVEN = 0b0101
 WORD_ODD = 0b1010
 SHORT_HIGH_NS = 0.3 * st.PERIOD_NS
+SHORTEST_HIGH_NS = 0.2 * st.PERIOD_NS  # the datasheet's minimum CLK high time
 
 
 # PROGRAMS
@@ -38,9 +39,9 @@ def march_program():
 def read_program():
     """Write-then-read pairs at rows 0 and 15, columns 0 and 3; every Q switches.
 
-    Four accesses then run with CLK high for 30 % of the period, so that the
-    clock falls while the access is in flight and the inputs have already
-    moved to their complement.
+    Four accesses then run with CLK high for 30 % and then 20 % of the
+    period, so that the clock falls while the access is in flight and the
+    inputs have already moved to their complement.
     """
     top_left, bottom_left = address(0, 0), address(15, 0)
     top_right, bottom_right = address(0, 3), address(15, 3)
@@ -57,8 +58,8 @@ def read_program():
         Cycle(ce=True, address=bottom_right),
         Cycle(ce=True, we=True, address=top_left, data=WORD_ODD, high_ns=SHORT_HIGH_NS),
         Cycle(ce=True, address=top_right, high_ns=SHORT_HIGH_NS),
-        Cycle(ce=True, address=top_left, high_ns=SHORT_HIGH_NS),
-        Cycle(ce=True, we=True, address=bottom_left, data=WORD_EVEN, high_ns=SHORT_HIGH_NS),
+        Cycle(ce=True, address=top_left, high_ns=SHORTEST_HIGH_NS),
+        Cycle(ce=True, we=True, address=bottom_left, data=WORD_EVEN, high_ns=SHORTEST_HIGH_NS),
         Cycle(ce=True, address=SHARE_ADDRESS),
         Cycle(ce=True, address=SHARE_ADDRESS),
         Cycle(),
