@@ -35,10 +35,14 @@ block: setup
 crossings: setup generate
 	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python benches/crossings.py
 
-# The drawn bit slice, build/layout/bit_slice.gds
+# The drawn bit slice, build/layout/bit_slice.gds. The spread floorplan is
+# tried when the tight one leaves a trunk no room.
 layout:
 	rm -f build/layout/bit_slice.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bit_slice.tcl < /dev/null
+	for plan in tight spread; do \
+	  SLICE_PLAN=$$plan magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bit_slice.tcl < /dev/null; \
+	  test -s build/layout/bit_slice.gds && break; \
+	done
 	test -s build/layout/bit_slice.gds
 
 clean:
