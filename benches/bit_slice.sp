@@ -5,10 +5,16 @@
 
 * TIMING, from the clock edge of each 10 ns cycle as in the slice block testbench
 * PWL edges lead the targets by the kit buffer delay. A read's wordline falls
-* at SAE, a write's 0.6 ns after it rises.
+* at SAE, a write's 0.8 ns after it rises, the shortest write window that the control
+* block gives (ff_hot).
 .param tbuf=0.08n tbufwl=0.1n
 .param twl=0.6n ton={twl-0.15n} toff=2.5n
-.param tsae={twl+0.3n} tlat={tsae+0.3n} twlr={tsae} twlw={twl+0.6n}
+* SAE and LAT come a little earlier than the control block gives them. Its
+* replica puts SAE 0.30 to 0.40 ns after the wordline at 1.8 V and above and
+* 0.48 to 0.64 ns at 1.62 V, and LAT follows SAE by 0.33 ns at tt and 0.54 ns
+* at ss_cold.
+.param tsae={twl + (vdd < 1.7 ? 0.45n : 0.3n)} tlat={tsae + (vdd < 1.7 ? 0.45n : 0.3n)}
+.param twlr={tsae} twlw={twl+0.8n}
 
 * SUPPLIES
 vvdd vdd 0 {vdd}

@@ -293,13 +293,13 @@ Xcs3n1 cs3_1 al1 cs3_2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.0928 as=0.
 Xcs3n2 cs3_2 al0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.0928 as=0.1856 pd=0.93 ps=1.86
 Xcs3dp CS3 cs3_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xcs3dn CS3 cs3_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* write enable, about 30 fF
-Xwenp0 wen_n act VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xwenp1 wen_n wel VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xwenn0 wen_n act wen_1 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
-Xwenn1 wen_1 wel VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-Xwendp WEN wen_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xwendn WEN wen_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* write enable, about 110 fF over the four drawn slices, switched on writes only
+Xwenp0 wen_n act VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xwenp1 wen_n wel VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xwenn0 wen_n act wen_1 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
+Xwenn1 wen_1 wel VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+Xwendp WEN wen_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xwendn WEN wen_n VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * WORDLINE WINDOW
 * WLEN drives four decoder NAND3 inputs, the replica row, the write timer and the wire.

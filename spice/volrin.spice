@@ -46,16 +46,9 @@ rqslice2 VDD VDD_SLICE2 0.5
 rqslice3 VDD VDD_SLICE3 0.5
 
 * WIRE LOADS
-* Lines along the four slices, about 55 um of metal2 each
-ccs0 CS0 VSS 10f
-ccs1 CS1 VSS 10f
-ccs2 CS2 VSS 10f
-ccs3 CS3 VSS 10f
-cpreb PREB VSS 10f
-csae SAE VSS 10f
-clat LAT VSS 10f
-cwen WEN VSS 10f
-chold HOLD VSS 20f
+* The lines along the four slices are in the slice's extraction. HOLD also
+* runs to the decoder and the power switch.
+chold HOLD VSS 10f
 * control to slice data, and control to decoder address
 cdr0 DR0 VSS 3f
 cdr1 DR1 VSS 5f
