@@ -9,11 +9,11 @@
 * block gives (ff_hot).
 .param tbuf=0.08n tbufwl=0.1n
 .param twl=0.6n ton={twl-0.15n} toff=2.5n
-* SAE and LAT come a little earlier than the control block gives them. Its
-* replica puts SAE 0.30 to 0.40 ns after the wordline at 1.8 V and above and
-* 0.48 to 0.64 ns at 1.62 V, and LAT follows SAE by 0.33 ns at tt and 0.54 ns
-* at ss_cold.
-.param tsae={twl + (vdd < 1.7 ? 0.45n : 0.3n)} tlat={tsae + (vdd < 1.7 ? 0.45n : 0.3n)}
+* SAE and LAT come a little earlier than the control block gives them at the
+* three corners of this testbench. Its replica puts SAE 0.40 ns after the
+* wordline at tt, 0.30 ns at ff_hot and 0.60 ns at ss_cold, and LAT follows
+* SAE by 0.33 ns at tt and 0.54 ns at ss_cold.
+.param tsae={twl + (vdd < 1.7 ? 0.55n : 0.3n)} tlat={tsae + (vdd < 1.7 ? 0.5n : 0.3n)}
 .param twlr={tsae} twlw={twl+0.8n}
 
 * SUPPLIES

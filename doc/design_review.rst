@@ -166,3 +166,159 @@ Second review
      - The sense testbench takes the wordline and SAE from the control
        block's timing path and replica column, with mismatch on them too.
      - Later: the sense testbench.
+
+Review of the first cut
+-----------------------
+
+The first cut wrote and read at every corner, but its read took 7.05 pJ at
+tt against 2.0 pJ, and only 12 % of the cell's current difference reached
+the amplifier. The review of its netlists and waveforms found the faults C1
+to C6. Figures below are from `signoff sim` runs of the named commit at tt on
+the schematic unless a corner is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The read path conducted from CS to the access end, about 1.5 ns past
+       SAE, at about 200 uA a slice, so the read took 7.05 pJ.
+     - blocking
+     - Read select is NAND3(CS, not WEN, not SAE), so the clamps, read mux
+       and conveyor stop at SAE. Every block was resized against the
+       revised energy budget, and the energy testbench prints each budget
+       line.
+     - energy testbench (read_energy row): 5.39 pJ at 5fa7e83, still unmet.
+       See `Read energy`_ below.
+   * - C2
+     - Only 12 % of the cell's current difference reached the amplifier,
+       because the clamp loads (W = 3 um in triode) were eight times
+       stiffer than the conveyor's input.
+     - serious
+     - Clamps cut to W = 1.2 um, conveyor at W = 6, L = 0.5 um with a
+       lighter gate load on S and SB, smaller cross-coupled pair and
+       shorter triode loads.
+     - read testbench prints the share at SAE at every corner (29 % at tt at
+       5fa7e83, 11.6 % before), and the sense testbench the share from its
+       flip currents. The share is still under the half that the fix aims
+       at; the sense rows are met.
+   * - C3
+     - Half-selected columns discharged fully (an unselected bitline fell to
+       0.10 V), about 1.1 pJ a read.
+     - serious
+     - Each column's precharge is switched by its own select
+       (NAND(RSB, WSB)), so the twelve unselected columns stay precharged
+       and their gates do not switch.
+     - read testbench prints the lowest unselected bitline (1.62 V at tt at
+       5fa7e83, 0.14 V before). The energy testbench prints the
+       half-selected energy (0.92 pJ) and the largest charge of one
+       half-selected cell (43 fC against 14 fC, unmet).
+   * - C4
+     - The control block switched about 0.94 pF a read (3.06 pJ).
+     - serious
+     - Drivers sized to the slices' gate loads, write timer gated by the WE
+       latch, a replica row of fewer access gates whose wordline drops two
+       stages after SAE, smaller clock buffer and latches.
+     - energy testbench control line: 1.57 pJ at 5fa7e83 against 0.45 pJ.
+       The control block's outputs alone switch about 188 fF a read
+       (0.61 pJ), so its line cannot reach 0.45 pJ with these loads.
+   * - C5
+     - Asleep with the clock running, the power switch's always-on clock
+       logic drew 5.38 uA at ff_hot.
+     - serious
+     - CLK is gated at the power switch's input by NAND(HOLD state, SLEEP).
+     - leak testbench sleeps with the clock stopped and then running at
+       100 MHz and judges the worse: 0.021 and 0.098 uA at ff_hot at
+       ffb60e0 (5.28 uA running before the gate).
+   * - C6
+     - The input latches reopened when CLK fell, although an access outlives
+       a short CLK high phase.
+     - serious
+     - The latches open only while CLK is low and the access latch is clear.
+     - read testbench: a write and a read at 30 % duty, then a read and a
+       write at 20 % duty, with the inputs already at their complement,
+       followed by a check of every cell, at every corner including ss at
+       105 C. The control_duty block testbench at ss_cold and at ss, 105 C
+       gave 0 errors, where the first cut gave 5 with a 2 ns high phase.
+
+Read energy
+~~~~~~~~~~~
+
+The read energy row stays unmet after three attempts. Each was measured with
+the energy testbench at tt, which prints every line of the revised budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line (pJ)
+     - budget
+     - first cut, 265ab86
+     - attempt 2, 5fa7e83
+     - attempt 3, 2639529
+   * - control
+     - 0.45
+     - 3.06
+     - 1.57
+     - 1.83
+   * - row decoder
+     - 0.50
+     - 0.49
+     - 0.49
+     - 0.49
+   * - half-selected columns
+     - 0.30
+     - (in slices)
+     - 0.92
+     - 0.94
+   * - selected columns to SAE
+     - 0.15
+     - (in slices)
+     - 0.01
+     - 0.15
+   * - slices after SAE
+     - 0.20
+     - (in slices)
+     - 2.30
+     - 3.77
+   * - power switch and array
+     - 0
+     - 0.07
+     - 0.11
+     - 0.11
+   * - **total**
+     - **1.6**
+     - **7.05**
+     - **5.39**
+     - **7.28**
+
+- Attempt 1 sized the control block to its real loads, fired the write
+  timer on writes only and shortened the replica row. Its block testbench
+  went from 3.06 to 1.57 pJ a read.
+- Attempt 2 added the slice's repairs (read path only from the wordline to
+  SAE, per-column precharge, smaller clamps and conveyor) on the schematic.
+- Attempt 3 is the same circuit with the drawn slice extracted, after the
+  layout was redrawn by role (609 fF of wiring against 739 fF in the first
+  drawing, which gave 8.29 pJ on an earlier netlist).
+
+Three things keep the row out of reach with this architecture:
+
+- The control block's outputs switch about 188 fF a read (CS, PREB, SAE,
+  LAT, WLEN's decoder inputs and the row address lines), 0.61 pJ before any
+  internal node, and the drawn slices load them further.
+- A half-selected cell draws 43.8 fC a read against 14 fC. SAE comes 0.40 ns
+  after the wordline and the wordline falls 0.40 ns after SAE, through the
+  control block's WLEN gate and four decoder stages. The budget needs a
+  wordline of about 0.25 ns at 56 uA.
+- Each slice takes about 0.94 pJ after SAE with its wiring. Its per-column
+  select logic (read select, column precharge, SAE complement, load
+  enable) takes about 190 fJ, the comparator about 100 fJ, and the drawn
+  slice switches about 200 fF of wiring a read.
+
+The next steps are a wordline that falls from SAE in one stage, column
+select logic shared in the control block instead of repeated in each slice,
+and a slice drawn at its 12.8 um pitch.

@@ -43,9 +43,60 @@ Bit slice
   W = 2 um driver stack emptied the bitline only about 0.2 ns after the
   wordline reached 50 %. The mux is now W = 3 um, the stack W = 4 um, and the
   select gate larger.
+- **No reads after the read path was resized.** The amplifier held its
+  last decision through precharge at zero current, because its high side
+  was fed from the precharged data line, and the softer loads could not
+  clear it. A clearing pulse at the access start fought a fully-on conveyor
+  PMOS and did not clear it either. S and SB are now grounded by a static
+  reset while the load enable is off, and the data line precharge was
+  removed so the reset draws no current.
+- **Share at SAE was 36 % at tt.** The conveyor's gates (8 x 0.67 um)
+  loaded S and SB, so the difference settled slowly. The conveyor went to
+  L = 0.5 um with a smaller cross-coupled pair and shorter loads, which
+  gives 46 to 48 % in the slice testbench and 29 % by the read testbench's
+  injection. This is still short of one half.
+- **Bitline dip when CS rose.** The data lines, low after precharge,
+  shared charge with the selected bitlines when the mux opened. The column
+  precharge is now released one gate after the mux opens.
+- **Comparator tail on for the whole LAT window.** The output latch's
+  comparator drew about 100 uA for about 1.3 ns. A series PMOS driven by
+  LAT delayed through three inverters now limits it to a short window.
 - **Testbench measures lost after reset.** ngspice's ``reset`` drops the save
   list, and ``>`` inside ``let`` is a file redirection. The saves are repeated
   on every pass and comparisons use ``gt`` and ``lt``.
+
+Layout of the bit slice
+-----------------------
+
+- **Slice wiring broke the write and the cold read.** The first drawn
+  slice put 721 to 739 fF on its nets (WEN 44 fF, DL 29 fF). The write
+  missed its wordline window at all three corners of the slice's own
+  testbench, and reads of 0 failed at ss_cold. Rows grouped devices by
+  class across whole blocks, so WEN's gates spread over nine rows, and the
+  data line equalizer sat far from the conveyor. The script now places
+  devices by role (all gates on WEN in two rows above the write mux, the
+  equalizer with the conveyor) and shares tracks between adjacent rows,
+  which gives 609 fF and passes at tt and ff_hot.
+- **The slice does not route at 12.8 um.** The script joins bands with one
+  straight trunk per net on a 0.66 um grid, and two layers give about 38
+  channels in 12.8 um, fewer than the bitlines, their pads and the select
+  nets need. The slice is drawn 25.6 um wide, so it cannot sit under its
+  four columns of the array as it stands.
+- **Generator calls broken by a proc name.** A Tcl procedure named
+  ``snap`` hid Magic's own command and broke the kit's device generators.
+  It was renamed.
+- **Two fingers for W = 5.** Integer division split W = 5 um into two
+  2 um fingers. Sizes are now read as real numbers.
+- **Well notches.** The wells of the generated PMOS stuck out below the
+  row's well and left notches. The row well now covers them.
+- **Small metal3 pads and narrow tracks.** Pads under via3 were below the
+  minimum area, 0.14 um tracks did not enclose via1 and via2, and two pads
+  0.1 um apart left a metal2 notch. Pads are 0.34 x 0.72 um, every via has
+  a pad, and pads closer than 0.2 um are joined.
+- **A matched pair split across rows.** The end dummy compared equal to the
+  first finger, so a pair could wrap. Placement now goes by index.
+- **Latch-up spacing.** Rows of matched pairs ran over 15 um without a
+  substrate tap (LU.2). A tap now follows every pair.
 
 Power switch
 ------------
@@ -66,6 +117,14 @@ Power switch
   ss_cold, which widened the SLEEP window. The L = 0.35 um pull-ups on the
   latch node and the HOLD driver were too weak. The latch's set pull-up was
   widened to 3.36 um and the HOLD driver to 24 um, which gives 0.82 ns.
+- **Clock logic awake in sleep.** With the clock running in sleep, the
+  always-on clock inverter and blanking stage drew 5.38 uA at ff_hot. CLK
+  is now gated at the input by NAND(HOLD state, SLEEP), which gives
+  0.038 uA in the block testbench.
+- **Blanking window measured at a gated edge.** After the clock gate, the
+  block testbench looked for the window at an edge after sleep entry, where
+  none exists, and the measure voided the run. It is now measured from
+  SLEEP rising with CLK high.
 - **HOLD rising while IDLE is low.** With SLEEP 0.18 ns before a rising edge
   the HOLD latch went metastable and resolved after the access had started.
   This is inherent to an asynchronous request near the edge, so it is a
@@ -87,3 +146,32 @@ Control and row decoder
 - **Replica cells balanced at the operating point.** Without an initial
   condition ngspice leaves both nodes of the two active replica cells near
   0.7 V. Every whole-macro testbench sets them by ``.ic``.
+- **Replica keeper fight.** The replica wordline followed WLEN through the
+  copied decoder row and stayed up about 0.45 ns after SAE, while the keeper
+  pulled the replica bitline up against two conducting cells at 100 to
+  180 uA. The replica row's spare input is now driven from the detector, so
+  the replica wordline drops two stages after SAE.
+- **A weaker detector made SAE later.** Halving the detector's PMOS and
+  lengthening its NMOS moved SAE 0.03 ns later, because its output rose
+  more slowly. It was reverted.
+- **Short-duty case too weak at 30 %.** At 30 % duty the first cut's
+  control block passed, because the access latch cleared about 3.1 ns after
+  the edge, before CLK fell far enough to matter. The duty testbench adds
+  edges with a 2 ns high phase, at which the first cut fails with three
+  stray wordlines and two swapped accesses, and the whole-macro read
+  testbench runs its last two short accesses at 20 % duty.
+- **Control block energy has a floor above its line.** The block's outputs
+  alone switch about 188 fF a read (CS, PREB, SAE, LAT, the decoder's WLEN
+  inputs and the row address lines), which is 0.61 pJ before any internal
+  node, against a line of 0.45 pJ. Its read energy came down from 3.06 to
+  1.57 pJ.
+
+Testbenches of the read path
+----------------------------
+
+- **SAE missing in one sense sample.** The operating point left the control
+  block's latches in arbitrary states, and SAE moved by 0.28 ns between
+  passes. The sense testbench starts with a short HOLD pulse.
+- **Sense figure quantized.** Bisection alone left every sample on the same
+  step at ss_cold. The flip current is now interpolated within the last
+  bracket.
