@@ -272,17 +272,17 @@ the energy testbench at tt, which prints every line of the revised budget.
      - 0.49
    * - half-selected columns
      - 0.30
-     - (in slices)
+     - (in the slices)
      - 0.92
      - 0.94
    * - selected columns to SAE
      - 0.15
-     - (in slices)
+     - (in the slices)
      - 0.01
      - 0.15
    * - slices after SAE
      - 0.20
-     - (in slices)
+     - 3.43 (all slice lines)
      - 2.30
      - 3.77
    * - power switch and array
