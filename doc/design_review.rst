@@ -193,8 +193,9 @@ the schematic unless a corner is given.
        and conveyor stop at SAE. Every block was resized against the
        revised energy budget, and the energy testbench prints each budget
        line.
-     - energy testbench (read_energy row): 5.39 pJ at 5fa7e83, still unmet.
-       See `Read energy`_ below.
+     - energy testbench (read_energy row): 5.39 pJ at 5fa7e83 on the
+       schematic and 7.28 pJ with the extracted slice in the CI run of
+       eb4a0d9, still unmet. See `Read energy`_ below.
    * - C2
      - Only 12 % of the cell's current difference reached the amplifier,
        because the clamp loads (W = 3 um in triode) were eight times
@@ -203,10 +204,12 @@ the schematic unless a corner is given.
      - Clamps cut to W = 1.2 um, conveyor at W = 6, L = 0.5 um with a
        lighter gate load on S and SB, smaller cross-coupled pair and
        shorter triode loads.
-     - read testbench prints the share at SAE at every corner (29 % at tt at
-       5fa7e83, 11.6 % before), and the sense testbench the share from its
-       flip currents. The share is still under the half that the fix aims
-       at; the sense rows are met.
+     - read testbench prints the share at SAE at every corner: 11.6 % in the
+       first cut, 29 % at tt at 5fa7e83 on the schematic, and 7.5 % at tt
+       (2.4 to 16 % over the corners) with the extracted slice in the CI
+       run of eb4a0d9. The sense testbench gives the share from its flip
+       currents. The share stays under the half that the fix aims at and
+       is pending; the sense rows are met (1.69 uA at ss and 105 C).
    * - C3
      - Half-selected columns discharged fully (an unselected bitline fell to
        0.10 V), about 1.1 pJ a read.
@@ -214,17 +217,20 @@ the schematic unless a corner is given.
      - Each column's precharge is switched by its own select
        (NAND(RSB, WSB)), so the twelve unselected columns stay precharged
        and their gates do not switch.
-     - read testbench prints the lowest unselected bitline (1.62 V at tt at
-       5fa7e83, 0.14 V before). The energy testbench prints the
-       half-selected energy (0.92 pJ) and the largest charge of one
-       half-selected cell (43 fC against 14 fC, unmet).
+     - read testbench prints the lowest unselected bitline (0.14 V in the
+       first cut, 1.62 V at tt at 5fa7e83, 1.42 V at ss_cold with the
+       extracted slice in the CI run of eb4a0d9). The energy testbench
+       prints the half-selected energy (0.94 pJ) and the largest charge of
+       one half-selected cell (43.8 fC against 14 fC, unmet and pending).
    * - C4
      - The control block switched about 0.94 pF a read (3.06 pJ).
      - serious
      - Drivers sized to the slices' gate loads, write timer gated by the WE
        latch, a replica row of fewer access gates whose wordline drops two
        stages after SAE, smaller clock buffer and latches.
-     - energy testbench control line: 1.57 pJ at 5fa7e83 against 0.45 pJ.
+     - energy testbench control line: 1.57 pJ at 5fa7e83 on the schematic
+       and 1.83 pJ with the extracted slice (eb4a0d9) against 0.45 pJ,
+       unmet and pending.
        The control block's outputs alone switch about 188 fF a read
        (0.61 pJ), so its line cannot reach 0.45 pJ with these loads.
    * - C5
@@ -233,8 +239,8 @@ the schematic unless a corner is given.
      - serious
      - CLK is gated at the power switch's input by NAND(HOLD state, SLEEP).
      - leak testbench sleeps with the clock stopped and then running at
-       100 MHz and judges the worse: 0.021 and 0.098 uA at ff_hot at
-       ffb60e0 (5.28 uA running before the gate).
+       100 MHz and judges the worse: 0.021 and 0.091 uA at ff_hot in the
+       CI run of eb4a0d9 (5.28 uA running before the gate).
    * - C6
      - The input latches reopened when CLK fell, although an access outlives
        a short CLK high phase.
@@ -243,8 +249,9 @@ the schematic unless a corner is given.
      - read testbench: a write and a read at 30 % duty, then a read and a
        write at 20 % duty, with the inputs already at their complement,
        followed by a check of every cell, at every corner including ss at
-       105 C. The control_duty block testbench at ss_cold and at ss, 105 C
-       gave 0 errors, where the first cut gave 5 with a 2 ns high phase.
+       105 C (all passed in the CI run of eb4a0d9). The control_duty block
+       testbench at ss_cold and at ss, 105 C gave 0 errors, where the first
+       cut gave 5 with a 2 ns high phase.
 
 Read energy
 ~~~~~~~~~~~

@@ -56,8 +56,8 @@ signal    meaning
 RA, RAB   latched row address, true and complement
 WLEN      wordline window; the decoder raises ``WL[RA]`` while it is high
 CS[3:0]   one-hot column select, high only during an access
-PREB      low precharges and equalizes bitlines and read data lines; high
-          during an access
+PREB      low equalizes the read data lines and holds the amplifier's inputs
+          at ground; high during an access
 SAE       read only: sense enable, from the replica column, high until the
           access ends
 LAT       read only: output latch transparent while high, holds when low
@@ -69,16 +69,21 @@ HOLD      from ``power_switch``, on VDD: high in sleep and while waking
 ========= ====================================================================
 
 Inside each slice the selected column's clamp loads and PMOS read mux turn on
-for ``CSj`` with ``WEN`` low, the NMOS write mux for ``CSj`` with ``WEN``
-high, and the sense amplifier's triode loads for ``PREB`` high, ``SAE`` low
-and ``WEN`` low.
+for ``CSj`` with ``WEN`` and ``SAE`` low, so the read path conducts only up
+to SAE. The NMOS write mux turns on for ``CSj`` with ``WEN`` high, and the
+sense amplifier's triode loads for ``PREB`` high, ``SAE`` low and ``WEN``
+low. Each column's bitline precharge and equalize is switched by the
+column's own read or write select, so the twelve unselected columns stay
+precharged through an access and their precharge gates never switch.
 
 Access cycle
 ------------
 
 Inputs are captured at the rising edge of ``CLK``. The address, ``CE`` and
-``WE`` latches are transparent while ``CLK`` is low and closed while it is
-high. Data latches open only ahead of a write. A cycle with ``CE`` low does
+``WE`` latches are open only while ``CLK`` is low and no access is in
+flight, so an access runs to its end even when ``CLK`` falls first. The
+testbenches drive ``CLK`` high for as little as 2.0 ns. Data latches open
+only ahead of a write. A cycle with ``CE`` low does
 nothing, and at most one access runs per rising edge.
 
 Target times from the ``CLK`` edge at 50 %, tt first and ss_cold in
@@ -97,6 +102,10 @@ Q valid                                             1.8 ns       3.2 ns
 access ends: PREB, CS, SAE, LAT, WEN fall           2.5 ns       4.0 ns
 bitlines and data lines precharged                  3.5 ns       5.0 ns
 =================================================== ============ ==========
+
+The control block testbench at ffb60e0, on its own loads, gave SAE 0.40 ns
+after the far-end wordline (0.60 ns at ss_cold), LAT 0.33 ns after SAE
+(0.54 ns) and the access end 2.18 ns after the edge (3.33 ns).
 
 The sense amplifier keeps its decision after ``SAE`` falls, so ``LAT`` may
 fall together with ``SAE``. The wordline of a write stays high at least
@@ -123,3 +132,5 @@ Sleep
   at the slowest corner. If ``CLK`` stays low past that delay for more than
   half a period, ``HOLD`` falls without an edge.
 - The first access is taken at the rising edge after ``HOLD`` falls.
+- Once ``HOLD`` is high with ``SLEEP`` high, ``CLK`` is gated at the power
+  switch's input, so a running clock costs no current in sleep.

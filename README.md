@@ -8,7 +8,8 @@ single-level cross-coupled PMOS conveyor passes the cell current to a
 four-transistor current sense amplifier, and so the amplifier's nodes never
 see bitline capacitance. A sleep mode turns off a PMOS header and lets the
 periphery rail VDDP fall while the array keeps its data on VDD. Every circuit
-is hand-written SPICE on sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8.
+is hand-written SPICE on sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8,
+and the bit slice is also drawn.
 
 ```
             +------------+-------------------------------------------+
@@ -25,45 +26,70 @@ is hand-written SPICE on sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8.
 ```
 
 The block interfaces and the access cycle are in doc/interface.rst, the
-design review in doc/design_review.rst, and the design failures met so far in
-doc/failures.rst.
+design review in doc/design_review.rst, the design failures met so far in
+doc/failures.rst, and the block testbenches at the crossings of the corner
+ranges in doc/crossings.rst.
+
+One bit slice is drawn (doc/bit_slice.png) by layout/bit_slice.tcl, a Magic
+script that places the kit's device generators and draws straight wires,
+reading sizes and connections from the slice's netlists. It is 25.6 x
+103.9 um, twice the width of its four columns at the array's 3.2 um pitch.
+
+![bit slice](doc/bit_slice.png)
 
 Results
 -------
 
-Every figure below is from the schematic: no block is drawn yet, so the rows
-that the specification takes with the extracted slice are met on the
-schematic only, and the slice's layout is an open item. Figures are from the
-`signoff run` of commit 265ab86 (CI on this machine, 2026-12-24) unless the
-run column says otherwise; the worst corner is named.
+Figures are from the CI run of commit eb4a0d9 (`.ci/run` on a clean clone,
+2026-12-24) unless the run column says otherwise, with the worst corner
+named. Every whole-macro testbench simulates the four slices as extracted
+from the drawn slice (capacitance only, 614 fF of wiring a slice); the
+control block, row decoder, array and power switch are schematics, so
+signoff labels these rows "on the schematic". The conveyor testbench builds
+the read path from the slice's schematic sub-blocks.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| function_tt | 1152 checks at tt | 1152 | 265ab86 | met |
-| function | 1152 checks at every corner | 1152 at all five corners | 265ab86 | met |
-| read_access | 4.0 ns or less | 2.85 ns, ss_cold | 265ab86 | met on the schematic |
-| read_access_slow_hot | 4.0 ns or less at ss, 105 C | 2.87 ns | 265ab86 | met on the schematic |
-| read_access_stretch | 3.0 ns or less | 2.85 ns, ss_cold | 265ab86 | met (stretch) |
-| write_margin | 0 ns or more | 0.24 ns, ff_hot | 265ab86 | met |
-| read_snm | 120 mV or more, mean - 3 sigma of 30 | 299 mV, sf_hot | 265ab86 | met |
-| read_energy | 2.0 pJ or less at tt | 7.05 pJ | 265ab86 | unmet, pending |
-| wake_time | 30 ns or less | 27.7 ns, ss_cold | 265ab86 | met |
-| wake_retention | 256 bits | 256 at all five corners | 265ab86 | met |
-| retention_leakage | 3.0 uA or less at ff_hot | 0.021 uA | `signoff sim` of leak at ff_hot, c7c9dcb | met |
-| retention_leakage_stretch | 1.0 uA or less at ff_hot | 0.021 uA | as above | met (stretch) |
-| sense_margin, sense_margin_slow_hot | 0 uA or more, 3 sigma | no testbench yet | | pending |
-| conveyor_loop_gain | below 1, 3 sigma | no testbench yet | | pending |
+| function_tt | 1152 checks at tt | 1152 | eb4a0d9, extracted slice | met |
+| function | 1152 checks at every corner | 1152 at all five corners | eb4a0d9, extracted slice | met |
+| read_access | 4.0 ns or less | 3.77 ns, ss_cold | eb4a0d9, extracted slice | met |
+| read_access_slow_hot | 4.0 ns or less at ss, 105 C | 3.61 ns | eb4a0d9, extracted slice | met |
+| read_access_stretch | 3.0 ns or less | 3.77 ns, ss_cold | eb4a0d9, extracted slice | missed (stretch) |
+| write_margin | 0 ns or more | 0.24 ns, ff_hot | eb4a0d9, extracted slice | met |
+| read_snm | 120 mV or more, mean - 3 sigma of 30 | 299 mV, sf_hot | eb4a0d9 | met |
+| read_energy | 2.0 pJ or less at tt | 7.28 pJ | eb4a0d9, extracted slice | unmet, pending |
+| wake_time | 30 ns or less | 28.7 ns, ss_cold | eb4a0d9, extracted slice | met |
+| wake_retention | 256 bits | 256 at all five corners | eb4a0d9, extracted slice | met |
+| retention_leakage | 3.0 uA or less at ff_hot | 0.091 uA (clock running) | eb4a0d9, extracted slice | met |
+| retention_leakage_stretch | 1.0 uA or less at ff_hot | 0.091 uA | eb4a0d9, extracted slice | met (stretch) |
+| sense_margin | 0 uA or more, 3 sigma of 30 | 2.41 uA, sf_hot | eb4a0d9, extracted slice | met |
+| sense_margin_slow_hot | 0 uA or more at ss, 105 C | 1.69 uA | eb4a0d9, extracted slice | met |
+| conveyor_loop_gain | below 1, 3 sigma of 30 | 0.565, ff_hot | eb4a0d9, schematic sub-blocks | met |
 | cosim_march, model_access, bist_bench, bist_reset, flow rows | | not built yet | | pending |
 
-The leakage row of run 265ab86 read 0.0024 uA, because trapezoidal
-integration rang on the supply source. The leak testbench now integrates with
-Gear's method, and the figure above is from that testbench.
+The drawn slice has its own configuration, signoff/bit_slice.toml. In the
+same CI run it passed DRC in Magic's and KLayout's decks, LVS (166 devices)
+and pex, and LVS caught the planted layout fault. Its own testbench row
+slice_checks passed 6 of 6 at tt and ff_hot and 5 of 6 at ss_cold, where a
+read of 1 returns 0. That row is pending with its cause.
 
-The read energy splits into 3.06 pJ in the control block, 3.43 pJ in the four
-slices, 0.49 pJ in the row decoder and 0.07 pJ in the power switch, against
-budgets of 0.65, 0.80, 0.33 and 0 pJ. The first cut has not been sized for
-energy. The read testbench also prints the conveyor's smallest VDS - VDSAT
-just before SAE, 906 mV at ss and 105 C and more at every other corner.
+Other figures of the same run:
+
+- The leak testbench sleeps 1 us with the clock stopped (0.021 uA) and
+  then with it running at 100 MHz (0.091 uA), and judges the worse.
+- The read testbench prints the lowest unselected bitline, 1.42 V at
+  ss_cold and 1.46 to 1.81 V elsewhere, so the half-selected columns stay
+  precharged. It also prints the share of the cell's current difference
+  that reaches the amplifier at SAE, 7.5 % at tt and 2.4 to 16 % over the
+  corners, against at least one half. That figure is unmet and pending.
+- The energy testbench splits the 7.28 pJ into the budget lines: control
+  1.83, row decoder 0.49, half-selected columns 0.94, selected columns to
+  SAE 0.15, slices after SAE 3.77 and power switch 0.11 pJ, against 0.45,
+  0.50, 0.30, 0.15, 0.20 and 0 pJ. A half-selected cell draws 43.8 fC a read
+  against 14 fC. The design review's section Read energy gives the three
+  attempts.
+- The wake testbench prints how long VDDP takes to fall below 5 % of VDD in
+  sleep, 57 to 84 ns, well inside its 200 ns sleeps.
 
 Running it
 ----------
@@ -73,13 +99,16 @@ Set up the Python environment and run the measurement tests:
     make setup
     make test
 
-Run the whole sign-off, which simulates every testbench at the corners of its
-rows (about 35 minutes on 8 cores):
+Build the slice's layout, then run the whole sign-off, which simulates
+every testbench at the corners of its rows (about 40 minutes on 8 cores):
 
+    make layout
     make signoff
 
 `make sim-tt BENCH=read` runs one testbench at the typical corner while
-designing. CI runs `.ci/run`, which installs what it needs, runs the tests and
+designing, and `signoff run signoff/bit_slice.toml` checks the drawn slice in
+about 30 s. `make crossings` runs the short block testbenches at the
+crossings of the corner ranges, outside CI. CI runs `.ci/run`, which installs what it needs, runs the tests and
 then `signoff run` on every configuration in signoff/.
 
 The project needs the machine's `signoff` command (with ngspice and the SKY130
@@ -90,18 +119,22 @@ which CI prints.
 Run times
 ---------
 
-Wall time of each testbench run in the CI run of 265ab86, with all runs
-sharing 8 cores. The whole of `.ci/run` took 2,112 s.
+Wall time of each testbench run in the CI run of eb4a0d9, with all runs
+sharing 8 cores. The whole of `.ci/run` took 2,415 s. Each whole-macro ngspice run
+held about 2.5 GB (seen with ps during runs on this machine), so eight at
+once need about 20 GB of the machine's 23 GB.
 
-| testbench | simulated | corners | seconds per run |
+| testbench | simulated | runs | seconds per run |
 |---|---|---|---|
-| march | 671 ns | 5 | 645 to 844 (ss_cold) |
-| wake | 3.29 us | 5 | 1,242 to 1,398 (fs_cold) |
-| read | 121 ns | 6 | 165 to 222 |
-| write | 111 ns | 5 | 132 to 235 |
-| energy | 81 ns | 1 | 135 |
-| leak | 1.02 us | 1 | 57 |
-| snm | DC | 5 x 30 samples | 53 for all 150 |
+| march | 671 ns | 5 | 663 to 814 (fs_cold) |
+| wake | 891 ns | 5 | 500 to 624 (tt) |
+| read | 181 ns | 6 | 182 to 293 (tt) |
+| write | 111 ns | 5 | 136 to 209 (tt) |
+| energy | 81 ns | 1 | 108 |
+| leak | 1.32 us | 1 | 133 |
+| sense | 6 passes of 9.7 ns | 6 x 30 samples | 34 to 76 (9,179 in all) |
+| conveyor | DC | 5 x 30 samples | 1 to 2 |
+| snm | DC | 5 x 30 samples | 50 for all 150 |
 
-One march run at ss_cold alone (`signoff sim` at commit 9237e6e, with three
-other simulations on the machine) took 887 s and passed 1152 checks.
+The sleeps of the wake testbench were cut from 1 us to 200 ns, which took its
+runs from 1,242 to 1,398 s down to 500 to 624 s.
