@@ -124,7 +124,7 @@ def energy_program():
     return Program(cycles, presets={first: WORD_EVEN, second: WORD_ODD}, windowed=False)
 
 
-WAKE_SLEEP_NS = 200.0  # VDDP falls below 5 % in 43 ns at ss_cold
+WAKE_SLEEP_NS = 200.0  # VDDP falls below 5 % within 84 ns at every corner
 WAKE_READS = 6
 WAKE_RESTART_NS = 25.0
 

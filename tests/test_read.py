@@ -5,7 +5,7 @@ import measure
 import stimulus as st
 from gen_decks import read_program
 from gen_decks import SHARE_ADDRESS, access_current, share_cycles
-from read import access_times, bitline_lows, shares
+from read import access_times, bitline_lows, cell_misses, shares
 from waveforms import clock, grid, levels
 
 VDD = 1.8
@@ -139,7 +139,6 @@ def test_a_dip_on_the_selected_column_is_not_unselected():
 
 
 def end_samples(program, flip=None):
-    from read import cell_misses  # noqa: F401
     _, states = st.replay(program)
     samples = {}
     for (row, column), value in states[-1].items():
@@ -151,20 +150,17 @@ def end_samples(program, flip=None):
 
 
 def test_cells_that_match_the_program_give_no_miss():
-    from read import cell_misses
     program = read_program()
     assert cell_misses(end_samples(program), program, VDD) == []
 
 
 def test_the_short_high_write_is_expected_in_the_cells():
-    from read import cell_misses
     program = read_program()
     # bottom_left (row 15, column 0) is written 0101 by the last short-high write
     assert cell_misses(end_samples(program, flip="cell_end_15_0_q"), program, VDD) == ["cell_end_15_0_q"]
 
 
 def test_a_missing_cell_sample_fails():
-    from read import cell_misses
     program = read_program()
     samples = end_samples(program)
     del samples["cell_end_3_7_qb"]
