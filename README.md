@@ -108,11 +108,14 @@ every testbench at the corners of its rows (about 40 minutes on 8 cores):
 `make sim-tt BENCH=read` runs one testbench at the typical corner while
 designing, and `signoff run signoff/bit_slice.toml` checks the drawn slice in
 about 30 s. `make crossings` runs the short block testbenches at the
-crossings of the corner ranges, outside CI. CI runs `.ci/run`, which installs what it needs, runs the tests and
-then `signoff run` on every configuration in signoff/.
+crossings of the corner ranges, outside CI.
 
-The project needs the machine's `signoff` command (with ngspice and the SKY130
-kit under PDK_ROOT). Only its last line SIGNOFF PASS means signed off. SIGNOFF
+CI runs `.ci/run`, which installs what it needs, runs the tests, builds the
+slice's layout and then runs `signoff run` on every configuration in
+signoff/.
+
+The project needs the machine's `signoff` command (with ngspice, Magic and
+the SKY130 kit under PDK_ROOT). Only its last line SIGNOFF PASS means signed off. SIGNOFF
 OPEN means that everything that failed is on the list in signoff/pending,
 which CI prints.
 
