@@ -98,6 +98,25 @@ Layout of the bit slice
 - **Latch-up spacing.** Rows of matched pairs ran over 15 um without a
   substrate tap (LU.2). A tap now follows every pair.
 
+- **Write margin gone with the drawn slice.** With the extracted slices the
+  write margin at fs_cold fell to 0.016 ns. WEN carried about 110 fF over
+  the four slices from a 3 um PMOS driver, and each write select NAND2
+  (1 um series NMOS) drove about 15 fF of wire on WSB. The WEN driver is
+  now 7/3.5 um and the select stacks 2 um, which gives 0.40 ns at fs_cold.
+- **Slice testbench harsher than the control block.** The slice's own
+  testbench kept tt timing at every corner (a 0.6 ns write window, SAE
+  0.3 ns and LAT 0.3 ns later), so at ss_cold it missed writes that the
+  whole macro makes. It now takes a write window of 0.8 ns, the control
+  block's shortest, and SAE and LAT a little ahead of the control block's
+  at each supply.
+- **Read of 1 lost at ss_cold in the slice testbench, still open.** With
+  the drawn slice, the amplifier's low node stays at 0.22 V, where the
+  output latch's PMOS comparator has about 0.1 V of overdrive at 1.62 V and
+  -40 C. Its output reached only 0.55 V and the set-reset latch did not
+  flip. Two more inverters in the tail window did not help (the window was
+  still open when the read was lost) and were taken out again. The whole
+  macro reads both polarities at ss_cold.
+
 Power switch
 ------------
 
@@ -175,3 +194,8 @@ Testbenches of the read path
 - **Sense figure quantized.** Bisection alone left every sample on the same
   step at ss_cold. The flip current is now interpolated within the last
   bracket.
+- **A march run killed for memory.** Every ngspice run of the whole macro
+  holds about 2.5 GB, mostly the kit's models, and a ninth run at once on
+  the 23 GB machine was ended by the kernel's out-of-memory killer. No more
+  than eight runs may share the machine, which is what `signoff run` uses
+  on 8 cores.
