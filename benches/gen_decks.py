@@ -357,6 +357,157 @@ def leak_deck():
                 [], extra)
 
 
+# CO-SIMULATION
+# The self-test controller RTL runs in Icarus through d_cosim and drives the
+# macro for march C- elements one (up w0) and two (up r0 w1) over 16 words.
+COSIM_WORDS = 16
+COSIM_RESET_RELEASE_NS = 2.0
+
+# USER READ
+# Every read of the march expects 0 and Q is low from power-up, so before the
+# test starts a user read through the controller's pass-through returns 1111
+# from a word outside the test. The march's first r0 must then pull Q low.
+COSIM_USER_READ_EDGE = 2
+COSIM_USER_READ = Cycle(ce=True, address=address(15, 3))
+COSIM_USER_WORD = 0b1111
+COSIM_USER_INPUTS = ["CE", "WE"] + [f"A{bit}" for bit in reversed(range(6))]
+
+# TEST rises once the user read has ended and is first taken at edge 3. Start
+# follows two edges later and the wait four more, so the first write is taken
+# at edge 10.
+COSIM_TEST_RISE_NS = 35.0
+COSIM_FIRST_OPERATION = 10
+COSIM_SPARE_CYCLES = 2
+COSIM_BRIDGE_DELAY_PS = 10
+COSIM_STEP_NS = 0.1
+COSIM_DRIVEN = ["CE", "WE"] + [f"A{bit}" for bit in reversed(range(6))] + \
+    [f"D{bit}" for bit in reversed(range(st.BITS))] + ["SLEEP"]
+
+
+def cosim_operations():
+    """The march's operations in order, each with its element: up w0, then up r0 w1."""
+    first = [(1, Cycle(ce=True, we=True, address=word, data=0)) for word in range(COSIM_WORDS)]
+    second = []
+    for word in range(COSIM_WORDS):
+        second += [(2, Cycle(ce=True, address=word)), (2, Cycle(ce=True, we=True, address=word, data=0b1111))]
+    return first + second
+
+
+def cosim_program():
+    """The operations at the edges where the controller is expected to issue them.
+
+    The program sets the clock and the cells' starting values. Each word
+    starts at the complement of its first write, so the w0 element flips
+    every one of its cells. The user read is the only access before the test.
+    """
+    cycles = [Cycle() for _ in range(COSIM_FIRST_OPERATION)]
+    cycles[COSIM_USER_READ_EDGE] = COSIM_USER_READ
+    cycles += [cycle for _, cycle in cosim_operations()]
+    cycles += [Cycle() for _ in range(COSIM_SPARE_CYCLES)]
+    return Program(cycles, presets={COSIM_USER_READ.address: COSIM_USER_WORD})
+
+
+def cosim_cells():
+    """Both nodes of every cell of the tested words."""
+    nodes = []
+    for word in range(COSIM_WORDS):
+        for bit in range(st.BITS):
+            column = st.array_column(bit, word & 3)
+            nodes += [st.cell_node(word >> 2, column, side) for side in ("q", "qb")]
+    return nodes
+
+
+def cosim_amplifiers():
+    return ["xm.SAE"] + [f"xm.xslice{bit}.{side}" for bit in range(st.BITS) for side in ("s", "sb")]
+
+
+def cosim_vectors():
+    pins = ["CLK"] + COSIM_DRIVEN + [f"Q{bit}" for bit in range(st.BITS)] + ["fail", "rst_n"]
+    return pins + cosim_amplifiers() + cosim_cells()
+
+
+def user_changes(program, name):
+    """Steps of one user input, a quarter period after the rising edges around the falling edge that takes it."""
+    changes = []
+    for index, cycle in enumerate(program.cycles[:COSIM_FIRST_OPERATION]):
+        if not cycle.ce:
+            continue
+        if name == "CE":
+            level = 1
+        elif name == "WE":
+            level = int(cycle.we)
+        else:
+            level = (cycle.address >> int(name[1:])) & 1
+        if level:
+            changes += [(program.edge(index) - 0.75 * st.PERIOD_NS, 1), (program.edge(index) + 0.25 * st.PERIOD_NS, 0)]
+    return changes
+
+
+def cosim_lines(program):
+    """The controller, its bridges, its start and reset, the clock, and the kit buffers to the macro."""
+    delay = f"{COSIM_BRIDGE_DELAY_PS}p"
+    users = [f"user_{name.lower()}" for name in COSIM_USER_INPUTS]
+    sensed = ["CLK", "rst_n", "test"] + users + [f"Q{bit}" for bit in reversed(range(st.BITS))]
+    outputs = [f"{name.lower()}_logic" for name in COSIM_DRIVEN] + ["busy_logic", "done_logic", "fail_logic"]
+    driven = [f"{name.lower()}_source" for name in COSIM_DRIVEN]
+    lines = [
+        "* CONTROLLER",
+        f'.model controller d_cosim simulation="ivlng" sim_args=["./cosim_top"] delay={delay}',
+        f".model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={delay} fall_delay={delay}",
+        f".model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
+        f"t_rise={st.EDGE_NS}n t_fall={st.EDGE_NS}n",
+        "asense [" + " ".join(sensed) + "] [" + " ".join(f"{name.lower()}_logic" for name in sensed) + "] to_logic",
+        "acontroller [" + " ".join(f"{name.lower()}_logic" for name in sensed) + "] [" + " ".join(outputs) +
+        "] controller",
+        "adrive [" + " ".join(outputs[:len(driven)] + ["fail_logic"]) + "] [" + " ".join(driven + ["fail"]) +
+        "] to_analog",
+        "",
+        "* RESET AND START",
+        f"vrst_n rst_n 0 {st._pwl(st._steps(0, [(COSIM_RESET_RELEASE_NS, 1)]))}",
+        f"vtest test 0 {st._pwl(st._steps(0, [(COSIM_TEST_RISE_NS, 1)]))}",
+        "",
+        "* USER INPUTS",
+    ]
+    for name, user in zip(COSIM_USER_INPUTS, users):
+        changes = user_changes(program, name)
+        lines.append(f"v{user} {user} 0 {st._pwl(st._steps(0, changes)) if changes else 0}")
+    lines += [
+        "",
+        "* INPUT DRIVERS",
+        f"vclk clk_source 0 {st._pwl(st._steps(0, st.clock_changes(program)))}",
+        "xdrive_clk clk_source 0 0 vdrive vdrive CLK sky130_fd_sc_hd__buf_2",
+    ]
+    for name, source in zip(COSIM_DRIVEN, driven):
+        lines.append(f"xdrive_{name.lower()} {source} 0 0 vdrive vdrive {name} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def cosim_deck():
+    program = cosim_program()
+    stop = program.end_ns - st.PERIOD_NS + 1.0
+    lines = st.header("Volrin co-simulation testbench: the self-test controller RTL drives the macro")
+    lines.append("")
+    lines += cosim_lines(program)
+    lines.append("")
+    lines += st.initial_conditions(st.initial_cells(program))
+    lines.append("")
+    lines += saves(cosim_vectors())
+    lines.append("")
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines += [
+        "* The controller is compiled into the run's folder before the circuit is read. ngspice lowers the case",
+        "* of a pre_ line, so the sources are reached by the relative path that git gives. After a failed compile",
+        "* the echoed error voids the run, but ngspice can hang on the missing file until the time limit.",
+        "pre_shell iverilog -g2012 -s cosim_top -o cosim_top `git rev-parse --show-cdup`tb/cosim_top.sv"
+        " `git rev-parse --show-cdup`rtl/volrin_bist.sv || echo error: the controller did not compile",
+    ]
+    lines += waveform_control(COSIM_STEP_NS, stop, "cosim.txt", [f"v({node})" for node in cosim_vectors()])
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
 DECKS = {
     "march.sp": march_deck,
     "read.sp": read_deck,
@@ -364,6 +515,7 @@ DECKS = {
     "energy.sp": energy_deck,
     "wake.sp": wake_deck,
     "leak.sp": leak_deck,
+    "cosim.sp": cosim_deck,
 }
 
 
