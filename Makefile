@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 
-.PHONY: setup generate test signoff sim-tt block crossings layout clean
+.PHONY: setup generate test signoff sim-tt block crossings layout flow plots clean
 
 setup: $(BIN)/pytest
 
@@ -44,6 +44,17 @@ layout:
 	  test -s build/layout/bit_slice.gds && break; \
 	done
 	test -s build/layout/bit_slice.gds
+
+# The self-test controller through the stock OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
+
+# The datasheet's plots from a finished sign-off run, e.g.
+# make plots LABEL="CI run of abc1234"
+RUN ?= build/signoff/volrin
+plots: setup
+	$(BIN)/pip install --quiet --no-cache-dir matplotlib
+	$(BIN)/python doc/plots.py $(RUN) "$(LABEL)"
 
 clean:
 	rm -rf build $(VENV)
