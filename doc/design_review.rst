@@ -29,8 +29,9 @@ First review
        rest about 0.1 V above ground on the amplifier's triode loads.
      - Now: function rows at every corner (march, met). The read testbench
        prints the conveyor's smallest VDS - VDSAT just before SAE, 906 mV at
-       ss and 105 C in the run of 265ab86. Later: the sense testbench's
-       project row at every corner.
+       ss and 105 C in the run of 265ab86. The conveyor testbench prints
+       the conveyor's smallest VDS - VDSAT at its read point at every
+       corner.
    * - R2
      - The kit's sf section is fast NMOS with slow PMOS, fs the reverse. A
        corner set that ran read stability cold and the write hot never met
@@ -58,7 +59,8 @@ First review
        the checked ones.
      - Now: march with minutes = 60, KLU and only the checked nodes saved.
        The march took 645 to 844 s a corner in CI and 887 s alone at
-       ss_cold; the times are in the README. Later: the cosim.
+       ss_cold; the times are in the README. The cosim runs 16 words with
+       minutes = 45 and took about 19 minutes at tt alone.
    * - R5
      - A write leaves a data line at 0 V. The next read charge-shares it with
        a bitline, and SAE fires on an unbalanced start.
@@ -89,7 +91,8 @@ First review
      - serious
      - Return ratio at the symmetric point, loop opened at one gate, branch
        shares within 40 to 60 %.
-     - Later: conveyor testbench with a planted fault.
+     - Now: the conveyor testbench (conveyor_loop_gain row, 30 samples at
+       every corner) and the long triode load fault that it catches.
    * - R9
      - Read energy summed bottom-up came to about 2.5 pJ.
      - serious
@@ -108,8 +111,8 @@ First review
        the slowest read.
      - serious
      - Rows at ss and 105 C for read access and sense margin.
-     - Now: read testbench at ss and 105 C (2.87 ns). Later: the sense row
-       there.
+     - Now: read testbench at ss and 105 C (2.87 ns then, 3.61 ns with the
+       extracted slice) and the sense_margin_slow_hot row.
 
 Second review
 -------------
@@ -141,31 +144,34 @@ Second review
      - A blanking window after each rising edge, and a SLEEP setup and hold
        window in the datasheet.
      - Now: the wake testbench enters sleep at both ends of the window
-       (1.5 ns before and 0.1 ns after the edge). Later: the window goes in
-       the datasheet.
+       (1.5 ns before and 0.1 ns after the edge). The datasheet states the
+       window, and the model flags SLEEP rising inside it.
    * - S3
      - Setup and hold times at the inputs were assumed and never simulated.
      - serious
      - One setup and one hold limit; the testbenches drive each input valid
        only inside that window and inverted outside it.
      - Now: march, read, write and wake testbenches, with 1.0 ns of setup and
-       0.5 ns of hold. Later: the flow takes the same limits as port
-       budgets, and the datasheet states them.
+       0.5 ns of hold. The controller's flow takes the same limits as
+       output budgets on the macro's pins, and the datasheet states them.
    * - S4
      - A self-test started while the macro sleeps reads the held outputs, or
        writes while HOLD is still high, and fails a good memory.
      - serious
      - The controller holds SLEEP low through the test and waits before its
        first write.
-     - Later: the self-test controller and its bench case that starts from
-       sleep.
+     - Now: the controller's testbench starts three tests from sleep, one
+       of them with the model's wake set to 28.7 ns (the ss_cold figure).
+       A copy with a two-cycle wait fails that case and a three-cycle wait
+       passes it, so the four-cycle wait has one cycle to spare.
    * - S5
      - The mismatch run of the sense path took SAE from a source, not from the
        replica column, so a real SAE that comes earlier is not tried.
      - serious
      - The sense testbench takes the wordline and SAE from the control
        block's timing path and replica column, with mismatch on them too.
-     - Later: the sense testbench.
+     - Now: the sense testbench, rows sense_margin and
+       sense_margin_slow_hot.
 
 Review of the first cut
 -----------------------

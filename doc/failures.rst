@@ -199,3 +199,47 @@ Testbenches of the read path
   the 23 GB machine was ended by the kernel's out-of-memory killer. No more
   than eight runs may share the machine, which is what `signoff run` uses
   on 8 cores.
+
+Self-test controller and its testbenches
+----------------------------------------
+
+- **A TEST held high through reset started a test.** The start
+  synchroniser reset to zeros, so a TEST that was already high when reset
+  was released looked like a rising edge. The four-cycle wait hid it until
+  the mid-test reset case was run without that wait. The synchroniser now
+  resets to ones, so a start needs TEST to be seen low first, and the reset
+  case checks that BUSY stays low after release with TEST high.
+- **A reset held at 0 from time 0 reset nothing in Icarus.** A variable
+  that starts at 0 makes no falling edge, so the asynchronous reset never
+  acted and the model saw an unknown CE at the first edge. The testbenches
+  pull reset after time 0, and the reset test starts RST_N unknown.
+- **The sleep case raised SLEEP at a rising CLK edge,** inside the macro's
+  SLEEP window, and the model flagged it. SLEEP now rises on a falling edge.
+- **The first co-simulation deck never started a test.** It raised TEST at
+  5 ns, before the synchroniser, which resets to ones, had seen TEST low
+  over two rising edges. TEST now rises at 25 ns.
+- **Reads of the co-simulation proved little.** Every read of the first
+  two march elements expects 0, and Q is already low from power-up, so a
+  read path that never drove Q would have passed. The testbench now makes
+  one user read of a word that holds 1111 before TEST rises, so the first
+  r0 must pull Q low, and every counted read must also split its sense
+  amplifier's nodes S and SB by at least 0.3 V the right way after SAE.
+- **Icarus refused to step back in time.** With the user inputs passed
+  straight from their sources through the controller to the macro, ngspice
+  stepped about 3 ps behind a time that Icarus had already reached, and the
+  link stopped with "time reversal". The co-simulation's top level
+  registers the user inputs on the falling CLK edge, so their sources
+  change away from the clock edges.
+
+Whole macro off the locked corners
+----------------------------------
+
+- **A write before the first clock edge at tt and 105 C.** The read
+  testbench at tt, 1.8 V and 105 C read 1 for a preset 0 in its first read.
+  About 3 ns after the start, with CLK still low, BLB of array column 3 was
+  pulled to 0 V and the preset cell of row 15 flipped. The transient starts
+  from an operating point that leaves the control block's latches in an
+  arbitrary state, and at this temperature that state ran a write. The
+  locked corners do not show it. No fix is built: a power-on clear of the
+  control block, or testbenches that start in sleep, would make power-up
+  defined, and it stays open in signoff/pending.

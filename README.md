@@ -25,10 +25,16 @@ and the bit slice is also drawn.
   SLEEP --> power switch: header VDD -> VDDP, VDDP discharge, HOLD
 ```
 
-The block interfaces and the access cycle are in doc/interface.rst, the
-design review in doc/design_review.rst, the design failures met so far in
-doc/failures.rst, and the block testbenches at the crossings of the corner
-ranges in doc/crossings.rst.
+Beside the macro sit a march C- self-test controller in SystemVerilog
+(rtl/volrin_bist.sv), which a tester starts from one pin and which is
+hardened through the kit's stock OpenROAD flow (flow/), and a real-number
+SystemVerilog model of the macro (model/volrin_model.sv), whose stage delays,
+energies and currents come from block simulations at the corner.
+
+The datasheet is doc/datasheet.md. The block interfaces and the access cycle
+are in doc/interface.rst, the design review in doc/design_review.rst, the
+design failures met so far in doc/failures.rst, and the block testbenches at
+the crossings of the corner ranges in doc/crossings.rst.
 
 One bit slice is drawn (doc/bit_slice.png) by layout/bit_slice.tcl, a Magic
 script that places the kit's device generators and draws straight wires,
@@ -105,6 +111,13 @@ every testbench at the corners of its rows (about 40 minutes on 8 cores):
     make layout
     make signoff
 
+`make flow` hardens the self-test controller into build/flow (about 2
+minutes), and `python3 tb/run_bist.py --out build/bist` runs its testbench
+around the model and its reset test in Icarus. The flow's own `make lvs`
+fails as installed, so the controller's layout gets no LVS. `make plots
+LABEL="CI run of ..."` draws the datasheet's plots from a finished sign-off
+run in build/signoff/volrin.
+
 `make sim-tt BENCH=read` runs one testbench at the typical corner while
 designing, and `signoff run signoff/bit_slice.toml` checks the drawn slice in
 about 30 s. `make crossings` runs the short block testbenches at the
@@ -115,7 +128,8 @@ slice's layout and then runs `signoff run` on every configuration in
 signoff/.
 
 The project needs the machine's `signoff` command (with ngspice, Magic and
-the SKY130 kit under PDK_ROOT). Only its last line SIGNOFF PASS means signed off. SIGNOFF
+the SKY130 kit under PDK_ROOT), Icarus Verilog with ngspice's d_cosim
+library for the co-simulation, and OpenROAD-flow-scripts under FLOW_HOME. Only its last line SIGNOFF PASS means signed off. SIGNOFF
 OPEN means that everything that failed is on the list in signoff/pending,
 which CI prints.
 
