@@ -46,8 +46,10 @@ reading sizes and connections from the slice's netlists. It is 25.6 x
 Results
 -------
 
-Figures are from the CI run of commit eb4a0d9 (`.ci/run` on a clean clone,
-2026-12-24) unless the run column says otherwise, with the worst corner
+Figures are from the CI run of commit fdb25bd (`.ci/run` on a clean clone
+with an empty HOME, 2026-12-24, exit 0 after 5,521 s, SIGNOFF OPEN for both
+configurations) unless the run column says otherwise. Every figure of the
+earlier rows equals that of the CI run of eb4a0d9. The worst corner is
 named. Every whole-macro testbench simulates the four slices as extracted
 from the drawn slice (capacitance only, 614 fF of wiring a slice); the
 control block, row decoder, array and power switch are schematics, so
@@ -56,28 +58,41 @@ the read path from the slice's schematic sub-blocks.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| function_tt | 1152 checks at tt | 1152 | eb4a0d9, extracted slice | met |
-| function | 1152 checks at every corner | 1152 at all five corners | eb4a0d9, extracted slice | met |
-| read_access | 4.0 ns or less | 3.77 ns, ss_cold | eb4a0d9, extracted slice | met |
-| read_access_slow_hot | 4.0 ns or less at ss, 105 C | 3.61 ns | eb4a0d9, extracted slice | met |
-| read_access_stretch | 3.0 ns or less | 3.77 ns, ss_cold | eb4a0d9, extracted slice | missed (stretch) |
-| write_margin | 0 ns or more | 0.24 ns, ff_hot | eb4a0d9, extracted slice | met |
-| read_snm | 120 mV or more, mean - 3 sigma of 30 | 299 mV, sf_hot | eb4a0d9 | met |
-| read_energy | 2.0 pJ or less at tt | 7.28 pJ | eb4a0d9, extracted slice | unmet, pending |
-| wake_time | 30 ns or less | 28.7 ns, ss_cold | eb4a0d9, extracted slice | met |
-| wake_retention | 256 bits | 256 at all five corners | eb4a0d9, extracted slice | met |
-| retention_leakage | 3.0 uA or less at ff_hot | 0.091 uA (clock running) | eb4a0d9, extracted slice | met |
-| retention_leakage_stretch | 1.0 uA or less at ff_hot | 0.091 uA | eb4a0d9, extracted slice | met (stretch) |
-| sense_margin | 0 uA or more, 3 sigma of 30 | 2.41 uA, sf_hot | eb4a0d9, extracted slice | met |
-| sense_margin_slow_hot | 0 uA or more at ss, 105 C | 1.69 uA | eb4a0d9, extracted slice | met |
-| conveyor_loop_gain | below 1, 3 sigma of 30 | 0.565, ff_hot | eb4a0d9, schematic sub-blocks | met |
-| cosim_march, model_access, bist_bench, bist_reset, flow rows | | not built yet | | pending |
+| function_tt | 1152 checks at tt | 1152 | fdb25bd, extracted slice | met |
+| function | 1152 checks at every corner | 1152 at all five corners | fdb25bd, extracted slice | met |
+| read_access | 4.0 ns or less | 3.77 ns, ss_cold | fdb25bd, extracted slice | met |
+| read_access_slow_hot | 4.0 ns or less at ss, 105 C | 3.61 ns | fdb25bd, extracted slice | met |
+| read_access_stretch | 3.0 ns or less | 3.77 ns, ss_cold | fdb25bd, extracted slice | missed (stretch) |
+| write_margin | 0 ns or more | 0.24 ns, ff_hot | fdb25bd, extracted slice | met |
+| read_snm | 120 mV or more, mean - 3 sigma of 30 | 299 mV, sf_hot | fdb25bd | met |
+| read_energy | 2.0 pJ or less at tt | 7.28 pJ | fdb25bd, extracted slice | unmet, pending |
+| wake_time | 30 ns or less | 28.7 ns, ss_cold | fdb25bd, extracted slice | met |
+| wake_retention | 256 bits | 256 at all five corners | fdb25bd, extracted slice | met |
+| retention_leakage | 3.0 uA or less at ff_hot | 0.091 uA (clock running) | fdb25bd, extracted slice | met |
+| retention_leakage_stretch | 1.0 uA or less at ff_hot | 0.091 uA | fdb25bd, extracted slice | met (stretch) |
+| sense_margin | 0 uA or more, 3 sigma of 30 | 2.41 uA, sf_hot | fdb25bd, extracted slice | met |
+| sense_margin_slow_hot | 0 uA or more at ss, 105 C | 1.69 uA | fdb25bd, extracted slice | met |
+| conveyor_loop_gain | below 1, 3 sigma of 30 | 0.565, ff_hot | fdb25bd, schematic sub-blocks | met |
+| cosim_march | 48 operations at tt | 48 | fdb25bd, controller RTL on the macro with the extracted slice | met |
+| model_access | 15 % or less at tt | 3.5 % (model 2.32 ns, transistors 2.41 ns) | fdb25bd, model against the extracted slice | met |
+| bist_bench | 0 failures | 0 of 36 cases | fdb25bd, controller around the model | met |
+| bist_reset | 0 unknown outputs | 0 | fdb25bd, Icarus | met |
+| flow_routed | 0 violations | 0 | fdb25bd, OpenROAD | met |
+| flow_setup_slow, flow_hold_slow | 0 ns or more | 0.247 and 0.178 ns | fdb25bd, OpenROAD, ss 1.60 V -40 C | met |
+| flow_setup_fast, flow_hold_fast | 0 ns or more | 1.422 and 0.118 ns | fdb25bd, OpenROAD, ff 1.95 V -40 C | met |
+| flow_derate | 5 % or more | 5 % | fdb25bd, OpenROAD | met |
 
 The drawn slice has its own configuration, signoff/bit_slice.toml. In the
 same CI run it passed DRC in Magic's and KLayout's decks, LVS (166 devices)
 and pex, and LVS caught the planted layout fault. Its own testbench row
 slice_checks passed 6 of 6 at tt and ff_hot and 5 of 6 at ss_cold, where a
 read of 1 returns 0. That row is pending with its cause.
+
+The planted faults are caught in the same run: the long triode loads fail
+conveyor_loop_gain, the replica bitline drawn ten times too heavy fails
+read_access (and moves the model's replica stage with it), the controller
+that compares at the read's own edge fails bist_bench, and the
+diode-connected conveyor fails the slice's LVS.
 
 Other figures of the same run:
 
@@ -106,7 +121,7 @@ Set up the Python environment and run the measurement tests:
     make test
 
 Build the slice's layout, then run the whole sign-off, which simulates
-every testbench at the corners of its rows (about 40 minutes on 8 cores):
+every testbench at the corners of its rows (about 90 minutes on 8 cores):
 
     make layout
     make signoff
@@ -137,7 +152,12 @@ Run times
 ---------
 
 Wall time of each testbench run in the CI run of eb4a0d9, with all runs
-sharing 8 cores. The whole of `.ci/run` took 2,415 s. Each whole-macro ngspice run
+sharing 8 cores, and of the four new testbenches in the CI run of fdb25bd
+(from their run folders' file times). The whole of `.ci/run` took 2,415 s
+for eb4a0d9 and 5,521 s for fdb25bd. signoff starts the runs in the order
+of the rows in the locked limits, so the model and co-simulation runs, whose
+rows come last, started only after the sense runs, about 47 minutes in, and
+the three faults took 817 s after them. Each whole-macro ngspice run
 held about 2.5 GB (seen with ps during runs on this machine), so eight at
 once need about 20 GB of the machine's 23 GB.
 
@@ -152,6 +172,10 @@ once need about 20 GB of the machine's 23 GB.
 | sense | 6 passes of 9.7 ns | 6 x 30 samples | 34 to 76 (9,179 in all) |
 | conveyor | DC | 5 x 30 samples | 1 to 2 |
 | snm | DC | 5 x 30 samples | 50 for all 150 |
+| model | block decks, then read, energy, leak and wake of the whole macro | 1 (tt) | 1,820 |
+| cosim | 600 ns with the controller in Icarus | 1 (tt) | 1,231 |
+| flow | OpenROAD flow and timing at two corners | 1 | 135 |
+| bist | Icarus, 36 cases and the reset test | 1 | under 60 |
 
 The sleeps of the wake testbench were cut from 1 us to 200 ns, which took its
 runs from 1,242 to 1,398 s down to 500 to 624 s.

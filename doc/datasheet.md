@@ -85,7 +85,7 @@ Timing
 | SLEEP rising, forbidden window | 1.5 ns before to 0.1 ns after a rising CLK edge | wake testbench enters sleep at both ends of the window |
 
 Read access from the rising CLK edge to Q at 50 %, extracted, CI run of
-bdda583:
+fdb25bd:
 
 | corner | process | VDD | temperature | access |
 |---|---|---|---|---|
@@ -96,7 +96,11 @@ bdda583:
 | fs_cold | fs | 1.62 V | -40 C | 2.99 ns |
 | sf_hot | sf | 1.62 V | 105 C | 3.04 ns |
 
-The limit is 4.0 ns at every corner. The stretch goal of 3.0 ns is missed at
+The limit is 4.0 ns at every corner. Outside the locked corners, a read
+testbench run at tt and 105 C fails its first read, because a write fires
+before the first clock edge after power-up and overwrites a preset cell.
+Cell contents after power-up are undefined, so every word must be written
+before it is read. No power-on clear is built. The stretch goal of 3.0 ns is missed at
 ss_cold and ss, hot.
 
 ![read access by corner](access_corners.png)
@@ -113,7 +117,7 @@ gated at the power switch's input. The array keeps all 256 bits on VDD.
 After SLEEP falls, the header turns on and the first access is taken at the
 rising edge after an internal release. The wake time, from SLEEP falling to
 the first correct read at the worst clock phase, is 28.7 ns at ss_cold
-(26.8 to 28.0 ns at the other corners), extracted, CI run of bdda583, against
+(26.8 to 28.0 ns at the other corners), extracted, CI run of fdb25bd, against
 30 ns. All 256 bits were retained at every corner.
 
 Power
@@ -121,13 +125,15 @@ Power
 
 | mode | condition | figure at tt (1.8 V, 27 C) | figure at ff_hot | source |
 |---|---|---|---|---|
-| active, read | one read each 10 ns cycle | 7.28 pJ a read | | extracted, CI run of bdda583 (limit 2.0 pJ, unmet) |
-| active, read | | 6.77 pJ a read | | model, model testbench |
+| active, read | one read each 10 ns cycle | 7.28 pJ a read | | extracted, CI run of fdb25bd (limit 2.0 pJ, unmet) |
+| active, read | | 6.77 pJ a read | | model, model testbench in the CI run of fdb25bd |
 | active, write | one write each 10 ns cycle | 6.62 pJ a write | | model, model testbench |
 | standby, clock running | SLEEP low, CE low, CLK at 100 MHz | 0.36 pJ a cycle | | model, model testbench |
 | standby, clock stopped | SLEEP low, CLK low | 2.0 uA | | model, model testbench |
-| sleep, clock stopped | SLEEP high, CLK low | 0.065 uA | 0.021 uA | extracted, model testbench at tt and CI run of bdda583 at ff_hot |
-| sleep, clock running | SLEEP high, CLK at 100 MHz | | 0.091 uA | extracted, CI run of bdda583 (limit 3.0 uA) |
+| sleep, clock stopped | SLEEP high, CLK low | | 0.021 uA | extracted, CI run of fdb25bd |
+| sleep, clock running | SLEEP high, CLK at 100 MHz | | 0.091 uA | extracted, CI run of fdb25bd (limit 3.0 uA) |
+| sleep, worse of the two | | 0.065 uA | | extracted, model testbench |
+| sleep, worse of the two | | 0.028 uA | | model, model testbench |
 
 The model's read energy is the sum of its blocks' charges in their own
 testbenches and reads about 7 % below the whole macro's. Its sleep current,
@@ -158,8 +164,9 @@ to the typical corner.
 | read energy | 6.77 pJ | 7.28 pJ |
 | wake time | 27.3 ns | 27.4 ns |
 
-The model testbench makes these figures at tt in one run: it simulates the
-blocks, writes the parameters, runs the model in Icarus on the read
+The model testbench made these figures at tt in the CI run of fdb25bd,
+and every model figure of the power table comes from the same run. It
+simulates the blocks, writes the parameters, runs the model in Icarus on the read
 testbench's sequence and runs the whole-macro read, energy, leak and wake
 testbenches beside it.
 
@@ -188,6 +195,12 @@ While no test runs, the controller passes CE, WE, SLEEP, A and D to the
 macro through a multiplexer. Through the controller those inputs must be
 valid 3.0 ns before the rising CLK edge and hold 0.5 ns after it, which the
 flow times as port budgets.
+
+The first two march elements over 16 words (48 operations) also ran with the
+controller's RTL in Icarus driving the transistor macro, extracted slice, at
+tt through ngspice's d_cosim. Every operation passed, FAIL stayed low, and
+every read split its amplifiers by at least 0.94 V the right way (CI run of
+fdb25bd).
 
 The controller was hardened through the stock OpenROAD flow at 10 ns with
 the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries and a 5 %
