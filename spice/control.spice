@@ -425,10 +425,20 @@ Xrwc rwl VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * SAE about 0.03 ns earlier at tt, and dropping eight of the off cells about 0.02 ns.
 * Most of the delay is the detector, zs and the SAE driver, so the detector's size moves
 * it little (PMOS 2.52 to 5 um, under 0.01 ns).
-* Both bitline ports of each active cell sit on rbl, so it pulls down whatever it stores.
-* In simulation the operating point can leave these cells balanced, so testbenches set them by .ic as they do the array.
-Xrc0 rbl rbl rwl VDDP VSS bitcell
-Xrc1 rbl rbl rwl VDDP VSS bitcell
+* The two active cells are the array's cell with its qb node tied to VDDP, so they read
+* as a stored 0 on rbl from the first access. As free cells they could power up balanced
+* (q = qb = 0.63 V in a fast ramp at ss_cold), and rbl then fell so slowly that SAE came
+* about 11 ns late. Both access devices still sit on rbl, as in a cell whose ports are shorted.
+Xrc0_access rbl rwl rq0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
+Xrc0_access_b rbl rwl VDDP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
+Xrc0_down rq0 VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.0960 pd=1.86 ps=0.94
+Xrc0_down_b VDDP rq0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.0960 pd=1.86 ps=0.94
+Xrc0_up rq0 VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
+Xrc1_access rbl rwl rq1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
+Xrc1_access_b rbl rwl VDDP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
+Xrc1_down rq1 VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.0960 pd=1.86 ps=0.94
+Xrc1_down_b VDDP rq1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.0960 pd=1.86 ps=0.94
+Xrc1_up rq1 VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
 Xdetp det rbl VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 Xdetn det rbl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the rest of the column, wordline off

@@ -133,7 +133,7 @@ Xpblb15 blb15 cs3_bench vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 .ic v(xa.xr13c0.q)={vdd} v(xa.xr13c1.q)=0 v(xa.xr13c2.q)={vdd} v(xa.xr13c3.q)=0 v(xa.xr13c4.q)={vdd} v(xa.xr13c5.q)=0 v(xa.xr13c6.q)={vdd} v(xa.xr13c7.q)=0 v(xa.xr13c8.q)={vdd} v(xa.xr13c9.q)=0 v(xa.xr13c10.q)={vdd} v(xa.xr13c11.q)=0 v(xa.xr13c12.q)={vdd} v(xa.xr13c13.q)=0 v(xa.xr13c14.q)={vdd} v(xa.xr13c15.q)=0
 .ic v(xa.xr14c0.q)=0 v(xa.xr14c1.q)={vdd} v(xa.xr14c2.q)=0 v(xa.xr14c3.q)={vdd} v(xa.xr14c4.q)=0 v(xa.xr14c5.q)={vdd} v(xa.xr14c6.q)=0 v(xa.xr14c7.q)={vdd} v(xa.xr14c8.q)=0 v(xa.xr14c9.q)={vdd} v(xa.xr14c10.q)=0 v(xa.xr14c11.q)={vdd} v(xa.xr14c12.q)=0 v(xa.xr14c13.q)={vdd} v(xa.xr14c14.q)=0 v(xa.xr14c15.q)={vdd}
 .ic v(xa.xr15c0.q)={vdd} v(xa.xr15c1.q)=0 v(xa.xr15c2.q)={vdd} v(xa.xr15c3.q)=0 v(xa.xr15c4.q)={vdd} v(xa.xr15c5.q)=0 v(xa.xr15c6.q)={vdd} v(xa.xr15c7.q)=0 v(xa.xr15c8.q)={vdd} v(xa.xr15c9.q)=0 v(xa.xr15c10.q)={vdd} v(xa.xr15c11.q)=0 v(xa.xr15c12.q)={vdd} v(xa.xr15c13.q)=0 v(xa.xr15c14.q)={vdd} v(xa.xr15c15.q)=0
-.ic v(xc.xrc0.q)=0 v(xc.xrc1.q)=0 v(xc.xrc2.q)=0 v(xc.xrc3.q)=0 v(xc.xrc4.q)=0 v(xc.xrc5.q)=0 v(xc.xrc6.q)=0 v(xc.xrc7.q)=0 v(xc.xrc8.q)=0 v(xc.xrc9.q)=0 v(xc.xrc10.q)=0 v(xc.xrc11.q)=0 v(xc.xrc12.q)=0 v(xc.xrc13.q)=0 v(xc.xrc14.q)=0 v(xc.xrc15.q)=0
+.ic v(xc.xrc2.q)=0 v(xc.xrc3.q)=0 v(xc.xrc4.q)=0 v(xc.xrc5.q)=0 v(xc.xrc6.q)=0 v(xc.xrc7.q)=0 v(xc.xrc8.q)=0 v(xc.xrc9.q)=0 v(xc.xrc10.q)=0 v(xc.xrc11.q)=0 v(xc.xrc12.q)=0 v(xc.xrc13.q)=0 v(xc.xrc14.q)=0 v(xc.xrc15.q)=0
 .ic v(xc.d0_x)={vdd} v(xc.d1_x)={vdd} v(xc.d2_x)={vdd} v(xc.d3_x)={vdd}
 
 .tran 20p 272.0n
