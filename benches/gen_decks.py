@@ -41,7 +41,9 @@ def read_program():
 
     Four accesses then run with CLK high for 30 % and then 20 % of the
     period, so that the clock falls while the access is in flight and the
-    inputs have already moved to their complement.
+    inputs have already moved to their complement. Each of their reads, and
+    the first read of the share measurement, returns the complement of the
+    read before it, so that its access is timed.
     """
     top_left, bottom_left = address(0, 0), address(15, 0)
     top_right, bottom_right = address(0, 3), address(15, 3)
@@ -59,7 +61,7 @@ def read_program():
         Cycle(ce=True, we=True, address=top_left, data=WORD_ODD, high_ns=SHORT_HIGH_NS),
         Cycle(ce=True, address=top_right, high_ns=SHORT_HIGH_NS),
         Cycle(ce=True, address=top_left, high_ns=SHORTEST_HIGH_NS),
-        Cycle(ce=True, we=True, address=bottom_left, data=WORD_EVEN, high_ns=SHORTEST_HIGH_NS),
+        Cycle(ce=True, we=True, address=SHARE_ADDRESS, data=WORD_EVEN, high_ns=SHORTEST_HIGH_NS),
         Cycle(ce=True, address=SHARE_ADDRESS),
         Cycle(ce=True, address=SHARE_ADDRESS),
         Cycle(),
@@ -124,79 +126,123 @@ def energy_program():
     return Program(cycles, presets={first: WORD_EVEN, second: WORD_ODD}, windowed=False)
 
 
-WAKE_SLEEP_NS = 200.0  # VDDP falls below 5 % within 84 ns at every corner
-WAKE_READS = 6
-WAKE_RESTART_NS = 25.0
+# WAKE
+# Each sleep lasts at least WAKE_SLEEP_NS, half as long again as the 32.5 ns
+# that VDDP took to fall below 5 % of VDD at ss, 1.62 V, 105 C, its slowest
+# corner, and the wake testbench fails a sleep whose VDDP did not settle.
+WAKE_SLEEP_NS = 50.0
+WAKE_READS = 4
+# The restarted clock's first edge comes after the power switch's own release
+# with the clock stopped (9.9 to 19.4 ns after SLEEP falls), and never at it.
+WAKE_RESTART_NS = 21.0
+# SLEEP rising this long before a rising edge sent the HOLD latch of the first
+# power switch metastable, and it resolved after the access had started.
+WAKE_NEAR_EDGE_NS = 0.18
 
 
 def wake_program():
-    """Three sleeps from the stored word checkerboard, each entered right after a write.
+    """Three sleeps from the stored word checkerboard, each entered around a write.
 
     The first enters 0.4 ns after the write's edge and wakes early in the high
-    phase; the second enters at the end of the SLEEP hold window and wakes in
-    the low phase; the third rises at the start of the setup window, so the
-    write at that edge is ignored, and wakes with the clock stopped low.
+    phase. The second enters WAKE_NEAR_EDGE_NS before the write's edge, so that
+    write may run whole or not at all, and wakes in the low phase. The third
+    enters in the low phase after its write, stops the clock low and restarts
+    it WAKE_RESTART_NS after SLEEP falls. The second segment's either_write
+    names the write that may not have run; the program replays it as run.
     """
     reads = (address(0, 0), address(0, 1))
     cases = [
-        dict(write=address(7, 2), entry_ns=0.4, release_ns=1.0, stop=False, taken=True),
-        dict(write=address(8, 1), entry_ns=st.SLEEP_HOLD_NS, release_ns=6.0, stop=False, taken=True),
-        dict(write=address(9, 3), entry_ns=-st.SLEEP_SETUP_NS, release_ns=None, stop=True, taken=False),
+        dict(write=address(7, 2), entry_ns=0.4, release_ns=1.0, stop=False, either=False),
+        dict(write=address(8, 1), entry_ns=-WAKE_NEAR_EDGE_NS, release_ns=6.0, stop=False, either=True),
+        dict(write=address(9, 3), entry_ns=st.PERIOD_NS / 2 + 1.0, release_ns=None, stop=True, either=False),
     ]
     cycles = [Cycle(), Cycle()]
     sleeps = []
     program = Program(cycles, sleeps=sleeps, background=st.word_checkerboard)
     segments = []
-    sleep_cycles = int(WAKE_SLEEP_NS / st.PERIOD_NS)
     for case in cases:
         word = st.word_checkerboard_word(case["write"]) ^ 0b1111
         write_index = len(cycles)
-        cycles.append(Cycle(ce=True, we=True, address=case["write"], data=word, taken=case["taken"]))
+        cycles.append(Cycle(ce=True, we=True, address=case["write"], data=word))
         rise = program.edge(write_index) + case["entry_ns"]
-        cycles += [Cycle(taken=False) for _ in range(sleep_cycles)]
-        release_index = len(cycles)
+        first_read = write_index + 2
         if case["stop"]:
-            restart_index = release_index + int(WAKE_RESTART_NS / st.PERIOD_NS)
-            fall = program.edge(restart_index) - WAKE_RESTART_NS
-            stop = program.edge(write_index) + st.PERIOD_NS
-            sleeps.append(Sleep(rise, fall, clock_stop_ns=stop, clock_restart_ns=program.edge(restart_index)))
-            cycles += [Cycle(ce=True, address=reads[0], taken=False)
-                       for _ in range(restart_index - release_index)]
-            first_read = restart_index
+            while program.edge(first_read) - WAKE_RESTART_NS - rise < WAKE_SLEEP_NS:
+                first_read += 1
+            fall = program.edge(first_read) - WAKE_RESTART_NS
+            sleeps.append(Sleep(rise, fall, clock_stop_ns=program.edge(write_index) + st.PERIOD_NS,
+                                clock_restart_ns=program.edge(first_read)))
         else:
-            fall = program.edge(release_index - 1) + case["release_ns"]
+            while program.edge(first_read - 1) + case["release_ns"] - rise < WAKE_SLEEP_NS:
+                first_read += 1
+            fall = program.edge(first_read - 1) + case["release_ns"]
             sleeps.append(Sleep(rise, fall))
-            first_read = release_index
+        for index in range(write_index + 1, first_read):
+            waiting = program.edge(index) > fall
+            cycles.append(Cycle(ce=waiting, address=reads[0] if waiting else 0, taken=False))
         for index in range(WAKE_READS):
             cycles.append(Cycle(ce=True, address=reads[(index + 1) % 2]))
-        segments.append(dict(release_ns=fall, first_read=first_read, last_read=len(cycles) - 1))
+        segments.append(dict(release_ns=fall, first_read=first_read, last_read=len(cycles) - 1,
+                             either_write=write_index if case["either"] else None))
         cycles.append(Cycle())
     cycles.append(Cycle())
     return program, segments
 
 
-def leak_program():
-    """One idle cycle, then a sleep: 1 us with the clock stopped low, then the clock running at 100 MHz.
+# STANDBY
+# SLEEP low and every block idle, first with the clock stopped low and then
+# with it running and CE low. Each window is a whole number of clock periods
+# and closes STANDBY_LEAD_NS before the edge that ends its part. With the
+# clock stopped the current at tt was still falling after 600 ns (0.070 to
+# 0.068 uA in 50 ns) as the data lines drain, so that part is long, and it is
+# also measured over the window before, to show how far it has settled.
+STANDBY_STOPPED_NS = 800.0
+STANDBY_RUNNING_NS = 100.0
+STANDBY_WINDOW_NS = 50.0
+STANDBY_LEAD_NS = 1.0
 
-    Returns the program and the two measurement windows, each the last
-    LEAK_WINDOW_NS of its part.
+
+def standby(program, start, stopped_ns=STANDBY_STOPPED_NS):
+    """Idle cycles from the edge at start: the clock stopped, then running with CE low; returns the windows."""
+    restart = start + stopped_ns
+    stop = restart + STANDBY_RUNNING_NS
+    while program.end_ns < stop:
+        program.cycles.append(Cycle())
+    program.clock_stops.append((start, restart))
+    return {name: (end - STANDBY_LEAD_NS - STANDBY_WINDOW_NS, end - STANDBY_LEAD_NS)
+            for name, end in (("standby_settling", restart - STANDBY_WINDOW_NS),
+                              ("standby_stopped", restart), ("standby_running", stop))}
+
+
+def leak_program():
+    """Standby, then a sleep: 1 us with the clock stopped low, then the clock running at 100 MHz.
+
+    Returns the program and the measurement windows, each the last
+    LEAK_WINDOW_NS or STANDBY_WINDOW_NS of its part.
     """
-    cycles = [Cycle()] + [Cycle(taken=False) for _ in range(LEAK_CYCLES)]
-    program = Program(cycles, background=st.word_checkerboard, windowed=False)
-    rise = program.edge(0) + st.PERIOD_NS / 2 + 1.0
-    restart_index = next(index for index in range(len(cycles)) if program.edge(index) >= rise + LEAK_SLEEP_NS)
-    restart = program.edge(restart_index)
+    program = Program([Cycle(), Cycle()], background=st.word_checkerboard, windowed=False)
+    windows = standby(program, program.edge(1), LEAK_STANDBY_STOPPED_NS)
+    entry = len(program.cycles)
+    rise = program.edge(entry) + st.PERIOD_NS / 2 + 1.0
+    while program.end_ns < rise + LEAK_SLEEP_NS:
+        program.cycles.append(Cycle(taken=False))
+    restart = program.end_ns
     stop = restart + LEAK_RUNNING_NS
-    program.sleeps.append(Sleep(rise, stop + LEAK_WINDOW_NS, clock_stop_ns=program.edge(1), clock_restart_ns=restart))
-    windows = {"stopped": (rise + LEAK_SLEEP_NS - LEAK_WINDOW_NS, rise + LEAK_SLEEP_NS),
-               "running": (stop - LEAK_WINDOW_NS, stop)}
+    while program.end_ns < stop:
+        program.cycles.append(Cycle(taken=False))
+    program.sleeps.append(Sleep(rise, stop + LEAK_WINDOW_NS, clock_stop_ns=program.edge(entry + 1),
+                                clock_restart_ns=restart))
+    windows["stopped"] = (rise + LEAK_SLEEP_NS - LEAK_WINDOW_NS, rise + LEAK_SLEEP_NS)
+    windows["running"] = (stop - LEAK_WINDOW_NS, stop)
     return program, windows
 
 
+# Standby here follows the settled operating point and no access, so it needs
+# no long wait: at ff_hot the two stopped-clock windows agreed to four digits.
+LEAK_STANDBY_STOPPED_NS = 200.0
 LEAK_SLEEP_NS = 1000.0
 LEAK_RUNNING_NS = 300.0
 LEAK_WINDOW_NS = 100.0
-LEAK_CYCLES = int((LEAK_SLEEP_NS + LEAK_RUNNING_NS) / st.PERIOD_NS) + 3
 
 
 # DECKS
@@ -235,7 +281,7 @@ def deck(title, program, control, saved, extra=()):
     lines.append("")
     lines += st.input_sources(program)
     lines.append("")
-    lines += st.initial_conditions(st.initial_cells(program))
+    lines += st.initial_conditions(st.initial_cells(program), *st.initial_levels(program))
     lines.append("")
     lines += saves(saved)
     lines.append("")
@@ -330,13 +376,13 @@ def wake_deck():
     program, segments = wake_program()
     step = 0.02
     stop = program.end_ns - st.PERIOD_NS + 1.0
-    vectors = ["v(CLK)", "v(SLEEP)", "v(xm.HOLD)", "v(xm.VDDP)"] + [f"v(Q{bit})" for bit in range(st.BITS)]
-    control = waveform_control(step, stop, "wake.txt", vectors, largest=0.5)
+    pins = ["SLEEP", "xm.VDDP"] + [f"Q{bit}" for bit in range(st.BITS)]
+    control = waveform_control(step, stop, "wake.txt", [f"v({node})" for node in pins], largest=0.5)
     for number, segment in enumerate(segments):
         at = program.edge(segment["last_read"] + 1) - CELL_SAMPLE_BEFORE_NS
         control += cell_samples(f"wake{number}", at, step)
-    saved = ["CLK", "SLEEP", "xm.HOLD", "xm.VDDP"] + [f"Q{bit}" for bit in range(st.BITS)] + all_cell_nodes()
-    return deck("Volrin wake testbench: three sleeps, entered after a write", program, control, saved)
+    saved = pins + all_cell_nodes()
+    return deck("Volrin wake testbench: three sleeps, entered around a write", program, control, saved)
 
 
 def leak_deck():
@@ -352,9 +398,81 @@ def leak_deck():
     control += ["let end_time = time[length(time) - 1]", "echo sample end_s $&end_time"]
     # Trapezoidal integration rang at about 3 uA in the supply current here,
     # far above the leakage, so this testbench integrates with Gear's method.
-    extra = [".option method=gear", ".save i(vsupply) i(vdrive) v(CLK)"]
-    return deck("Volrin retention leakage testbench: sleep with the clock stopped and running", program, control,
-                [], extra)
+    extra = [".option method=gear", ".save i(vsupply) i(vdrive)"]
+    return deck("Volrin standby and retention leakage testbench: the clock stopped and running", program,
+                control, [], extra)
+
+
+# POWER-UP
+# VDD ramps from 0 V, so the cells and every latch start wherever the ramp
+# leaves them, and no .ic is given. The input drivers are powered from the
+# start, as those of a host on its own supply would be, so CLK, CE and WE
+# reach the macro at full swing while its supply is still low. Every input
+# lands on a gate, so the drivers feed nothing into the unpowered macro.
+POWER_UP_RAMP_NS = {"fast": 20.0, "slow": 1000.0}
+POWER_UP_FIRST_EDGE_NS = {"fast": 5.0, "slow": 1200.0}  # the slow clock starts 200 ns after the ramp
+POWER_UP_FIRST_WRITE_NS = {"fast": 55.0, "slow": 1200.0}
+POWER_UP_LARGEST_NS = {"fast": 0.5, "slow": 4.0}
+POWER_UP_STEP_NS = 0.02
+POWER_UP_READY_V = 1.62  # the supply counts as up from the lowest specified VDD
+POWER_UP_WORD = 0b0110
+POWER_UP_ADDRESSES = (address(3, 1), address(12, 2))
+
+
+def power_up_program(ramp):
+    """Inputs from time 0, the first write and three reads after the ramp, then standby after the slow ramp.
+
+    In the fast ramp CE and WE are high at the edges within the ramp, a
+    pending write of the first write's word, and low from then to the first
+    write. In the slow ramp the first write's inputs are held from time 0 and
+    its edge is the clock's first. The first write puts POWER_UP_WORD at one
+    address, the next its complement there, and the last the word again at
+    another row and column, each read back, so every Q switches. Returns the
+    program, the index of the first write, and the standby windows.
+    """
+    first, second = POWER_UP_ADDRESSES
+    program = Program([], first_edge_ns=POWER_UP_FIRST_EDGE_NS[ramp], windowed=False, held_from_start=True)
+    while program.end_ns < POWER_UP_FIRST_WRITE_NS[ramp]:
+        request = program.end_ns < POWER_UP_RAMP_NS[ramp]
+        program.cycles.append(Cycle(ce=request, we=True, address=first, data=POWER_UP_WORD))
+    first_write = len(program.cycles)
+    program.cycles += [
+        Cycle(ce=True, we=True, address=first, data=POWER_UP_WORD),
+        Cycle(ce=True, address=first),
+        Cycle(ce=True, we=True, address=first, data=POWER_UP_WORD ^ 0b1111),
+        Cycle(ce=True, address=first),
+        Cycle(ce=True, we=True, address=second, data=POWER_UP_WORD),
+        Cycle(ce=True, address=second),
+        Cycle(),
+    ]
+    windows = {}
+    if ramp == "slow":
+        windows = standby(program, program.edge(len(program.cycles) - 1))
+    return program, first_write, windows
+
+
+def power_up_deck(ramp):
+    program, _, windows = power_up_program(ramp)
+    supply = f"pwl(0 0 {POWER_UP_RAMP_NS[ramp]:.1f}n {{vdd}})"
+    nodes = ["CLK", "vdd_macro", "xm.HOLD", "xm.IDLE", "xm.WLEN"] + [f"xm.WL{row}" for row in range(st.ROWS)]
+    nodes += [f"Q{bit}" for bit in range(st.BITS)]
+    stop = max([end for _, end in windows.values()] + [program.edge(len(program.cycles) - 1) + 1.0])
+    control = transient(POWER_UP_STEP_NS, stop, POWER_UP_LARGEST_NS[ramp])[:1]
+    for name, (start, end) in windows.items():
+        control.append(f"meas tran {name} integ i(vsupply) from={start:.1f}n to={end:.1f}n")
+        control.append(f"echo sample {name} $&{name}")
+    control += ["linearize", "set wr_singlescale", "set wr_vecnames",
+                "wrdata power_up.txt " + " ".join(f"v({node})" for node in nodes)]
+    title = {"fast": "0 to VDD in 20 ns with the clock running", "slow": "0 to VDD in 1 us with the clock stopped"}
+    lines = st.header(f"Volrin power-up testbench: {title[ramp]}", supply)
+    lines += [""] + st.input_sources(program) + [""]
+    lines += saves(nodes) + [""]
+    if windows:
+        # The standby current is integrated on ngspice's own time points with Gear's
+        # method, as in the leakage testbench, where trapezoidal integration rang.
+        lines += [".save i(vsupply)", ".option method=gear"]
+    lines += [".control", "set num_threads=1"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 # CO-SIMULATION
@@ -515,6 +633,8 @@ DECKS = {
     "energy.sp": energy_deck,
     "wake.sp": wake_deck,
     "leak.sp": leak_deck,
+    "power_up_fast.sp": lambda: power_up_deck("fast"),
+    "power_up_slow.sp": lambda: power_up_deck("slow"),
     "cosim.sp": cosim_deck,
 }
 

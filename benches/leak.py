@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Retention leakage: mean VDD pin current asleep, with the clock stopped and with it running."""
+"""Standby and retention leakage: mean VDD pin current awake and asleep, with the clock stopped and running."""
 import os
 import sys
 
@@ -34,6 +34,9 @@ def main():
     measure.report("stopped_ua", currents["stopped_vsupply"])
     measure.report("running_ua", currents["running_vsupply"])
     measure.report("drivers_ua", currents["stopped_vdrive"])
+    print(f"standby with the clock stopped: {currents['standby_settling_vsupply']:.4g} uA over the window before")
+    measure.report("standby_stopped_ua", currents["standby_stopped_vsupply"])
+    measure.report("standby_running_ua", currents["standby_running_vsupply"])
     measure.report("retention_ua", max(currents["stopped_vsupply"], currents["running_vsupply"]))
 
 

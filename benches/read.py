@@ -21,15 +21,25 @@ def clock_edge(table, nominal, vdd):
     return edge
 
 
+def repeated_read(program):
+    """The injected read of the share measurement, which repeats the word of the read before it."""
+    return share_cycles(program)[1]
+
+
 def access_times(table, program, vdd):
-    """Access time of every read after the first; a wrong or unsettled word is an error."""
+    """Access time of every read after the first; a wrong or unsettled word is an error.
+
+    A read that returns the word of the read before it leaves Q still, so its
+    access cannot be timed and it is an error, except for the injected read
+    of the share measurement, which is checked but not timed.
+    """
     words, _ = st.replay(program)
     previous = None
     times = []
     for index, word in sorted(words.items()):
         edge = clock_edge(table, program.edge(index), vdd)
         sample = program.edge(index + 1) - Q_SAMPLE_BEFORE_NS
-        latest = edge
+        latest = None
         for bit in range(st.BITS):
             q = measure.column(table, f"v(q{bit})")
             target = (word >> bit) & 1
@@ -41,8 +51,11 @@ def access_times(table, program, vdd):
             crossing = measure.last_crossing(table["time"], q, vdd / 2, +1 if target else -1, edge, sample)
             if crossing is None:
                 raise measure.MeasureError(f"Q{bit} did not switch in cycle {index}")
-            latest = max(latest, crossing)
-        if previous is not None:
+            latest = crossing if latest is None else max(latest, crossing)
+        if previous is not None and latest is None and index != repeated_read(program):
+            raise measure.MeasureError(f"the read in cycle {index} returns the word of the read before it, "
+                                       "so Q does not switch and its access is not timed")
+        if latest is not None:
             times.append((index, latest - edge))
         previous = word
     if not times:
@@ -150,6 +163,7 @@ def main():
     times = access_times(table, program, vdd)
     for index, value in times:
         print(f"read in cycle {index}: {value:.3f} ns")
+    print(f"read in cycle {repeated_read(program)}: repeats its word for the share measurement, not timed")
     unselected, selected = bitline_lows(table, program, vdd)
     measure.report("unselected_bitline_v", unselected)
     measure.report("selected_bitline_v", selected)

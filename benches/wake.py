@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Wake time after each sleep of the wake testbench, and the cells retained through them."""
+import dataclasses
 import os
 import sys
 
@@ -63,6 +64,29 @@ def settle_time(table, sleep, vdd):
     return settled - sleep.rise_ns
 
 
+def stored_word(samples, tag, address, vdd):
+    """The word in the four cells of address, or None where a cell's nodes are not at opposite levels."""
+    row, column = address >> 2, address & 3
+    word = 0
+    for bit in range(st.BITS):
+        names = [f"cell_{tag}_{row}_{st.array_column(bit, column)}_{side}" for side in ("q", "qb")]
+        for name in names:
+            if name not in samples:
+                raise measure.MeasureError(f"sample {name} is missing")
+        q, qb = (measure.logic(samples[name], vdd) for name in names)
+        if q is None or qb is None or q == qb:
+            return None
+        word |= q << bit
+    return word
+
+
+def without(program, index):
+    """The program with the access of cycle index not taken."""
+    cycles = list(program.cycles)
+    cycles[index] = dataclasses.replace(cycles[index], taken=False)
+    return dataclasses.replace(program, cycles=cycles)
+
+
 def retained(samples, tag, cells, vdd):
     count = 0
     for (row, column), value in cells.items():
@@ -75,19 +99,43 @@ def retained(samples, tag, cells, vdd):
     return count
 
 
+def retention(samples, program, segments, vdd):
+    """Bits retained through each sleep, and a line for each write at an entry that may not have run.
+
+    Such a write must leave its four cells holding the new word or the old
+    one whole; whichever it left is expected there from then on.
+    """
+    stored, kept, log = program, [], []
+    for number, segment in enumerate(segments):
+        tag = f"wake{number}"
+        write = segment.get("either_write")
+        if write is not None:
+            cycle = stored.cycles[write]
+            old = st.apply(st.replay(stored)[1][write], dataclasses.replace(cycle, we=False))[1]
+            found = stored_word(samples, tag, cycle.address, vdd)
+            outcome = {cycle.data: "ran, new word", old: "did not run, old word"}.get(found, "left a mix")
+            log.append(f"sleep {number}: the write in cycle {write} at the entry {outcome}")
+            if found == old:
+                stored = without(stored, write)
+        _, states = st.replay(stored)
+        kept.append(retained(samples, tag, states[segment["last_read"] + 1], vdd))
+    return kept, log
+
+
 def main():
     vdd = measure.supply()
     folder = measure.run_folder()
     table = measure.load_table(os.path.join(folder, "wake.txt"))
     samples = measure.load_samples(os.path.join(folder, "run.log"))
     program, segments = wake_program()
-    words, states = st.replay(program)
-    times, kept = [], []
+    words, _ = st.replay(program)
     settling = [settle_time(table, sleep, vdd) for sleep in program.sleeps]
-    for number, segment in enumerate(segments):
-        times.append(wake_time(table, program, segment, words, vdd))
-        kept.append(retained(samples, f"wake{number}", states[segment["last_read"] + 1], vdd))
-        print(f"sleep {number}: wake {times[-1]:.2f} ns, {kept[-1]} bits retained")
+    times = [wake_time(table, program, segment, words, vdd) for segment in segments]
+    kept, log = retention(samples, program, segments, vdd)
+    for line in log:
+        print(line)
+    for number, (time, bits) in enumerate(zip(times, kept)):
+        print(f"sleep {number}: wake {time:.2f} ns, {bits} bits retained")
     measure.report("vddp_settle_ns", max(settling))
     measure.report("wake_ns", max(times))
     measure.report("bits_retained", min(kept), 6)

@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -46,6 +48,49 @@ def test_the_worst_is_found_in_either_order():
     assert max(v for _, v in access_times(table, program, VDD)) == pytest.approx(2.9, abs=0.01)
     program, table = read_table([1.0, 2.9, 1.5, 1.4, 1.3, 1.0, 1.0, 1.0, 1.0])
     assert max(v for _, v in access_times(table, program, VDD)) == pytest.approx(2.9, abs=0.01)
+
+
+def test_the_share_repeat_is_checked_but_not_timed():
+    program, table = read_table([1.0] * 9)
+    indices = [index for index, _ in access_times(table, program, VDD)]
+    plain, injected = share_cycles(program)
+    assert plain in indices and injected not in indices
+    assert all(value > 0.5 for _, value in access_times(table, program, VDD))
+    program, table = read_table([1.0] * 9, wrong_cycle=injected)
+    with pytest.raises(measure.MeasureError, match="expected"):
+        access_times(table, program, VDD)
+
+
+def test_every_duty_cycle_read_and_the_plain_share_read_switch_every_bit():
+    program = read_program()
+    words, _ = st.replay(program)
+    reads = sorted(words)
+    short = [index for index in reads if program.cycles[index].high_ns < st.PERIOD_NS / 2]
+    assert len(short) == 2
+    for index in short + [share_cycles(program)[0]]:
+        previous = words[reads[reads.index(index) - 1]]
+        assert words[index] ^ previous == 0b1111, index
+
+
+def test_a_read_that_repeats_the_word_before_fails():
+    program = read_program()
+    words, _ = st.replay(program)
+    reads = sorted(words)
+    short = [index for index in reads if program.cycles[index].high_ns < st.PERIOD_NS / 2][-1]
+    before = reads[reads.index(short) - 1]
+    cycles = list(program.cycles)
+    cycles[short] = dataclasses.replace(cycles[short], address=program.cycles[before].address)
+    program = dataclasses.replace(program, cycles=cycles)
+    changes = {bit: [] for bit in range(st.BITS)}
+    for index, word in sorted(st.replay(program)[0].items()):
+        for bit in range(st.BITS):
+            changes[bit].append((program.edge(index) + 1.0, (word >> bit) & 1))
+    time = grid(program.end_ns)
+    table = {"time": time, "v(clk)": clock(time, program, VDD)}
+    for bit in range(st.BITS):
+        table[f"v(q{bit})"] = levels(time, 0, changes[bit], VDD)
+    with pytest.raises(measure.MeasureError, match="does not switch"):
+        access_times(table, program, VDD)
 
 
 def test_a_wrong_word_fails():
@@ -156,8 +201,8 @@ def test_cells_that_match_the_program_give_no_miss():
 
 def test_the_short_high_write_is_expected_in_the_cells():
     program = read_program()
-    # bottom_left (row 15, column 0) is written 0101 by the last short-high write
-    assert cell_misses(end_samples(program, flip="cell_end_15_0_q"), program, VDD) == ["cell_end_15_0_q"]
+    # the share address (row 15, column 3) is written 0101 by the last short-high write
+    assert cell_misses(end_samples(program, flip="cell_end_15_3_q"), program, VDD) == ["cell_end_15_3_q"]
 
 
 def test_a_missing_cell_sample_fails():

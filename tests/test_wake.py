@@ -1,9 +1,11 @@
+import dataclasses
+
 import pytest
 
 import measure
 import stimulus as st
 from gen_decks import wake_program
-from wake import retained, wake_time
+from wake import retained, retention, wake_time
 from waveforms import grid, levels
 
 VDD = 1.8
@@ -41,9 +43,9 @@ def test_wake_counts_from_release_to_the_first_read_that_stays_right():
 
 
 def test_a_later_wrong_read_moves_the_count_on():
-    program, segments, words, table = wake_table([1, 1, 1])
+    program, segments, words, table = wake_table([0, 0, 0])
     segment = segments[0]
-    bad = segment["first_read"] + 3
+    bad = segment["first_read"] + 1
     sample = program.edge(bad + 1) - 0.2
     table["v(q0)"] = table["v(q0)"].copy()
     table["v(q0)"][abs(table["time"] - sample) < 0.3] = VDD - table["v(q0)"][abs(table["time"] - sample) < 0.3]
@@ -91,8 +93,8 @@ def decay_table(program, settle_ns):
 def test_settle_time_is_the_fall_to_five_percent():
     from wake import settle_time
     program, _ = wake_program()
-    table = decay_table(program, 100.0)
-    assert settle_time(table, program.sleeps[0], VDD) == pytest.approx(190.0, abs=0.1)
+    table = decay_table(program, 20.0)
+    assert settle_time(table, program.sleeps[0], VDD) == pytest.approx(38.0, abs=0.1)
 
 
 def test_a_rail_that_never_settles_fails():
@@ -101,3 +103,69 @@ def test_a_rail_that_never_settles_fails():
     table = decay_table(program, 10 * (program.sleeps[0].fall_ns - program.sleeps[0].rise_ns))
     with pytest.raises(measure.MeasureError, match="did not fall"):
         settle_time(table, program.sleeps[0], VDD)
+
+
+def cell_samples(program, segments, untaken=()):
+    """Both nodes of every cell at the end of each segment, as the program leaves them with untaken writes skipped."""
+    cycles = list(program.cycles)
+    for index in untaken:
+        cycles[index] = dataclasses.replace(cycles[index], taken=False)
+    _, states = st.replay(dataclasses.replace(program, cycles=cycles))
+    samples = {}
+    for number, segment in enumerate(segments):
+        for (row, column), value in states[segment["last_read"] + 1].items():
+            samples[f"cell_wake{number}_{row}_{column}_q"] = VDD * value
+            samples[f"cell_wake{number}_{row}_{column}_qb"] = VDD * (1 - value)
+    return samples
+
+
+def either_write(segments):
+    writes = [segment["either_write"] for segment in segments if segment["either_write"] is not None]
+    assert len(writes) == 1
+    return writes[0]
+
+
+def test_the_write_near_the_edge_may_run_or_not():
+    program, segments = wake_program()
+    write = either_write(segments)
+    for untaken, outcome in (((), "ran, new word"), ((write,), "did not run, old word")):
+        kept, log = retention(cell_samples(program, segments, untaken), program, segments, VDD)
+        assert kept == [256, 256, 256]
+        assert outcome in log[0]
+
+
+def test_the_write_near_the_edge_may_not_leave_a_mix():
+    program, segments = wake_program()
+    write = either_write(segments)
+    number = next(n for n, segment in enumerate(segments) if segment["either_write"] == write)
+    cycle = program.cycles[write]
+    samples = cell_samples(program, segments)
+    row, column = cycle.row, st.array_column(0, cycle.column)
+    for tag in range(number, len(segments)):
+        for side in ("q", "qb"):
+            name = f"cell_wake{tag}_{row}_{column}_{side}"
+            samples[name] = VDD - samples[name]
+    kept, log = retention(samples, program, segments, VDD)
+    assert "mix" in log[0]
+    assert kept[number] == 255 and min(kept) == 255
+
+
+def test_an_old_word_that_turns_new_later_is_a_loss():
+    program, segments = wake_program()
+    write = either_write(segments)
+    samples = cell_samples(program, segments, (write,))
+    later = cell_samples(program, segments)
+    last = len(segments) - 1
+    samples.update({name: value for name, value in later.items() if name.startswith(f"cell_wake{last}_")})
+    kept, _ = retention(samples, program, segments, VDD)
+    assert kept[last] == 256 - st.BITS
+
+
+def test_the_entry_near_the_edge_is_inside_the_old_window_and_every_sleep_is_long_enough():
+    from gen_decks import WAKE_SLEEP_NS
+    program, segments = wake_program()
+    write = either_write(segments)
+    entry = next(sleep.rise_ns for sleep in program.sleeps if sleep.rise_ns < program.edge(write) + 1.0
+                 and sleep.rise_ns > program.edge(write) - 2.0)
+    assert -1.5 <= entry - program.edge(write) <= 0.1
+    assert all(sleep.fall_ns - sleep.rise_ns >= WAKE_SLEEP_NS for sleep in program.sleeps)
