@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 
-.PHONY: setup generate test signoff sim-tt block crossings layout flow plots clean
+.PHONY: setup generate test signoff sim-tt model-compare block crossings layout flow plots clean
 
 setup: $(BIN)/pytest
 
@@ -23,6 +23,11 @@ signoff: setup generate
 # One bench at the typical corner, e.g. make sim-tt BENCH=read
 sim-tt: setup
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/volrin.toml $(BENCH) --corner tt
+
+# The model against the whole macro's energy, leak and wake decks at tt as
+# well as its read, outside CI (about 35 minutes), in build/model_compare
+model-compare: setup
+	PATH=$(CURDIR)/$(BIN):$$PATH VOLRIN_MODEL_COMPARE=1 signoff sim signoff/volrin.toml model --corner tt --out build/model_compare
 
 # One block testbench at one corner, e.g. make block BENCH=slice CORNER=ss_cold
 # (write_trip needs FLAGS=--schematic)

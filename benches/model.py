@@ -3,9 +3,10 @@
 
 Simulates the control block with the decoder and array, the bit slice and the
 power switch, writes the model's parameters from them, and runs the model in
-Icarus on the programs of the read, energy and wake testbenches. The
-whole-macro read, energy and leak decks give the transistor figures beside
-the model's, and the access error is judged.
+Icarus on the read testbench's program beside the whole-macro read deck,
+whose access error is judged. With --compare (or VOLRIN_MODEL_COMPARE=1) the
+whole-macro energy, leak and wake decks also run, and the model's read
+energy, wake time and retention current are printed beside theirs.
 """
 import os
 import re
@@ -32,31 +33,48 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LISTED = ("bitcell", "row_decoder", "control", "power_switch", "bit_slice")
 
 # CONTROL DECK
-# The control block's testbench circuit, cut after its first eight edges
-# (5 ns, then every 10 ns) and one under HOLD, which is high from 81 ns.
-CONTROL_READS = {1: 3, 3: 0, 4: 15, 7: 5}  # cycle -> row
+# The control block's testbench circuit, cut after its first seven edges
+# (5 ns, then every 10 ns). Its later read of row 5 took SAE within 1 ps of
+# these three at tt, so it is not simulated.
+CONTROL_READS = {1: 3, 3: 0, 4: 15}  # cycle -> row
 CONTROL_WRITES = {2: 12, 6: 15}  # the first write also settles the start state, so it is not used
 CONTROL_IDLE = 5
 CONTROL_FIRST_EDGE_NS = 5.0
-CONTROL_STOP_NS = 90.0
-CONTROL_ROWS = (0, 3, 5, 12, 15)
+CONTROL_STOP_NS = 75.0
+CONTROL_ROWS = (0, 3, 12, 15)
 WINDOW_LEAD_NS = 0.2
-STANDBY_WINDOW_NS = (63.5, 64.7)  # late in the cycle with CE low, after the falling CLK edge
-SLEEP_WINDOW_NS = (88.5, 89.8)  # HOLD high since 81 ns, and the edge at 85 ns is ignored
 
 # SLICE DECK
 # The slice's testbench circuit with its wordline, SAE and LAT placed as the
-# control deck measured them. Cycles of 10 ns from 0 ns. The run goes on
-# past the slice's own 100 ns, so its sleep current has settled.
+# control deck measured them. Cycles of 10 ns from 0 ns, cut after the last
+# read that is timed.
 SLICE_READS = (2, 4, 6, 8)
 SLICE_WRITES = (3, 5, 7)
-SLICE_STOP_NS = 150.0
-SLICE_STANDBY_NS = (8.5, 9.8)
-SLICE_SLEEP_NS = (140.0, 149.5)  # VDDP off from 95 ns, HOLD high from 93 ns
+SLICE_STOP_NS = 90.5
+
+# STANDBY DECKS
+# Each block idle from a known state with the clock stopped for STANDBY_NS,
+# integrated by Gear because trapezoidal steps ring on these long idle runs.
+# The control block and the slice then sleep (HOLD high, and the slice's
+# VDDP off) for their share of the sleep current. A current counts as
+# settled when the mean of its last window is within SETTLED_FRACTION (or
+# SETTLED_UA) of the window before. The slice's VDD current decays about as
+# 1/t once VDDP is off, so its sleep runs for half a microsecond.
+STANDBY_NS = 100.0
+STANDBY_WINDOW_NS = 40.0
+STANDBY_START_NS = 2.0  # HOLD high until then clears the control block's latches
+CONTROL_SLEEP_STOP_NS = 200.0
+SLICE_SLEEP_STOP_NS = 700.0
+SETTLED_FRACTION = 0.05
+SETTLED_UA = 1e-3
 
 SLICES = 4
 PERIOD_NS = st.PERIOD_NS
 TRANSITION_NS = 0.001  # edge width of the model's digital waveforms
+
+
+COMPARE_FLAG = "--compare"
+COMPARE_ENV = "VOLRIN_MODEL_COMPARE"
 
 
 class BenchError(Exception):
@@ -119,6 +137,27 @@ def replace_line(lines, old, new):
     return lines[:index] + new + lines[index + 1:]
 
 
+def set_sources(lines, levels):
+    """The deck with each named source set to its new value; every stimulus source must be named."""
+    result, found = [], set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if name in levels:
+            following = lines[index + 1] if index + 1 < len(lines) else ""
+            if name in found or len(words) < 4 or following.startswith("+"):
+                raise BenchError(f"source {words[0]} is not one plain line in the deck")
+            found.add(name)
+            line = f"{words[0]} {words[1]} {words[2]} {levels[name]}"
+        elif "pwl(" in line.lower() and not line.startswith("*"):
+            raise BenchError(f"the deck has a stimulus source the standby run does not set: {words[0]}")
+        result.append(line)
+    missing = sorted(set(levels) - found)
+    if missing:
+        raise BenchError(f"sources {', '.join(missing)} are missing from the deck")
+    return result
+
+
 def waveform_control(stop_ns, vectors, file, transient):
     saved = [vector[2:-1] if vector.startswith("v(") else vector for vector in vectors]
     return [
@@ -135,7 +174,7 @@ def waveform_control(stop_ns, vectors, file, transient):
     ]
 
 
-def control_deck():
+def control_body():
     body = deck_body(os.path.join(HERE, "blocks", "control.sp"))
     # One measuring source per supply branch, drawn as a supply so that drawn
     # current reads negative. The slices' precharge stand-ins get a branch of
@@ -151,6 +190,11 @@ def control_deck():
             standins += 1
     if standins != 32:
         raise BenchError(f"found {standins} bitline precharge stand-ins in the control deck, expected 32")
+    return body
+
+
+def control_deck():
+    body = control_body()
     vectors = ["v(clk)", "v(wlen)", "v(sae)", "v(lat)", "v(idle)", "v(hold)"]
     vectors += [f"v(wl{row})" for row in CONTROL_ROWS]
     vectors += ["i(vbranch_control)", "i(vbranch_decoder)", "i(vbranch_array)"]
@@ -159,7 +203,7 @@ def control_deck():
     return body + [""] + waveform_control(CONTROL_STOP_NS, vectors, "control.txt", f"tran 20p {CONTROL_STOP_NS}n")
 
 
-def slice_deck(wordline_ns, sae_after_wordline_ns, lat_after_sae_ns):
+def slice_body(wordline_ns, sae_after_wordline_ns, lat_after_sae_ns):
     body = deck_body(os.path.join(HERE, "blocks", "slice.sp"))
     # CS, PREB, SAE and LAT fall at toff, which moves out with a late LAT so
     # that the latch keeps the window it has at 2.5 ns on time.
@@ -183,8 +227,73 @@ def slice_deck(wordline_ns, sae_after_wordline_ns, lat_after_sae_ns):
     # the extracted slice flattens the output latch's node names
     body = replace_line(body, ".ic v(xdut.s)=0 v(xdut.sb)={vdd} v(xdut.xlat.x)=0 v(xdut.xlat.xb)={vdd}",
                         [".ic v(xdut.s)=0 v(xdut.sb)={vdd} v(xdut.xlat_x)=0 v(xdut.xlat_xb)={vdd}"])
+    return body
+
+
+def slice_deck(wordline_ns, sae_after_wordline_ns, lat_after_sae_ns):
+    body = slice_body(wordline_ns, sae_after_wordline_ns, lat_after_sae_ns)
     vectors = ["v(sae)", "v(lat)", "v(q)", "v(wl0)", "v(wl15)", "i(vvddp)", "i(vvdd)"]
     return body + [""] + waveform_control(SLICE_STOP_NS, vectors, "slice.txt", f"tran 5p {SLICE_STOP_NS}n 0 50p")
+
+
+# STANDBY DECK TEXT
+
+def standby_control(stop_ns, vectors, file):
+    return [".option method=gear"] + waveform_control(stop_ns, vectors, file, f"tran 0.5n {stop_ns}n 0 2n")
+
+
+def control_standby_deck():
+    """The control deck's circuit with the clock stopped low, CE low and HOLD released after a short pulse."""
+    levels = {name: "0" for name in ("vclk", "vce", "vwe")}
+    levels.update({f"va{bit}": "0" for bit in range(6)})
+    levels.update({f"vd{bit}": "0" for bit in range(st.BITS)})
+    levels["vhold"] = (f"pwl(0 {{vdd}} {STANDBY_START_NS}n {{vdd}} {STANDBY_START_NS + 0.1}n 0 "
+                       f"{STANDBY_NS}n 0 {STANDBY_NS + 0.1}n {{vdd}})")
+    body = set_sources(control_body(), levels)
+    vectors = ["v(hold)", "v(idle)", "v(sae)"] + list(CONTROL_BRANCHES)
+    return body + [""] + standby_control(CONTROL_SLEEP_STOP_NS, vectors, "control_standby.txt")
+
+
+def slice_standby_deck():
+    """The slice deck's circuit idle with precharge on, then in sleep with HOLD high and VDDP off."""
+    levels = {name: "0" for name in ("vcs0", "vcs1", "vcs2", "vcs3", "vpreb", "vsae", "vlat", "vwen",
+                                     "vwl0", "vwl15", "vdr")}
+    levels["vhold"] = f"pwl(0 0 {STANDBY_NS}n 0 {STANDBY_NS + 0.1}n {{vdd}})"
+    levels["vvddp"] = f"pwl(0 {{vdd}} {STANDBY_NS + 1.0}n {{vdd}} {STANDBY_NS + 2.0}n 0)"
+    # S and SB start from the operating point, as the read deck's start state
+    # there held SB at VDD and left it leaking down for microseconds.
+    body = replace_line(set_sources(slice_body(0.6, 0.3, 0.3), levels),
+                        ".ic v(xdut.s)=0 v(xdut.sb)={vdd} v(xdut.xlat_x)=0 v(xdut.xlat_xb)={vdd}",
+                        [".ic v(xdut.xlat_x)=0 v(xdut.xlat_xb)={vdd}"])
+    vectors = ["v(q)", "v(hold)", "i(vvddp)", "i(vvdd)"]
+    return body + [""] + standby_control(SLICE_SLEEP_STOP_NS, vectors, "slice_standby.txt")
+
+
+SWITCH_PORTS = ["SLEEP", "CLK", "IDLE", "HOLD", "VDDP", "VDD", "VSS"]
+
+
+def switch_standby_deck():
+    """The power switch awake and unloaded, so that its supply carries its own current alone."""
+    with open(os.path.join(ROOT, "spice", "power_switch.spice")) as stream:
+        ports = next((line.split()[2:] for line in stream if line.lower().startswith(".subckt power_switch ")), None)
+    if ports != SWITCH_PORTS:
+        raise BenchError(f"the power switch's ports are {ports}, expected {' '.join(SWITCH_PORTS)}")
+    body = [
+        ".csparam vsup={vdd}",
+        "Vsup vsrc 0 {vdd}",
+        "Rsup vsrc vdd_pin 1",
+        "Vio vio 0 {vdd}",
+        "Vsleep sleep_in 0 0",
+        "Vclk clk_in 0 0",
+        "Vidle idle_in 0 {vdd}",
+        "Xbuf_sleep sleep_in 0 0 vio vio sleep sky130_fd_sc_hd__buf_2",
+        "Xbuf_clk clk_in 0 0 vio vio clk sky130_fd_sc_hd__buf_2",
+        "Xbuf_idle idle_in 0 0 vio vio idle sky130_fd_sc_hd__buf_2",
+        "Xdut sleep clk idle hold vddp vdd_pin 0 power_switch",
+        "Chold hold 0 150f",
+        "Cvddp vddp 0 2p",
+    ]
+    return body + [""] + standby_control(STANDBY_NS, ["v(hold)", "v(vddp)", "i(vsup)"], "switch_standby.txt")
 
 
 def power_switch_deck():
@@ -261,7 +370,7 @@ CONTROL_BRANCHES = ("i(vbranch_control)", "i(vbranch_decoder)", "i(vbranch_array
 
 
 def control_energies(table, vdd):
-    """Mean energy per read, per write and per cycle with CE low, in pJ, and the rest and sleep currents in uA."""
+    """Mean energy per read, per write and per cycle with CE low, in pJ."""
     def cycle_pj(cycle):
         start = CONTROL_FIRST_EDGE_NS + cycle * PERIOD_NS - WINDOW_LEAD_NS
         return sum(charge_pc(table, branch, start, start + PERIOD_NS) for branch in CONTROL_BRANCHES) * vdd
@@ -270,18 +379,12 @@ def control_energies(table, vdd):
         "read_pj": float(np.mean([cycle_pj(cycle) for cycle in CONTROL_READS])),
         "write_pj": float(np.mean([cycle_pj(cycle) for cycle in CONTROL_WRITES])),
         "idle_cycle_pj": cycle_pj(CONTROL_IDLE),
-        "standby_ua": sum(mean_ua(table, branch, *STANDBY_WINDOW_NS) for branch in CONTROL_BRANCHES),
-        # the array and the decoder's always-on part, with HOLD high
-        "sleep_ua": mean_ua(table, "i(vbranch_array)", *SLEEP_WINDOW_NS),
     }
-    hold = measure.value_at(table["time"], measure.column(table, "v(hold)"), SLEEP_WINDOW_NS[0])
-    if hold < 0.8 * vdd:
-        raise measure.MeasureError("HOLD is not high in the control deck's sleep window")
     return result
 
 
 def slice_figures(table, vdd):
-    """SAE to Q of the slowest read, and the slice's energies and currents."""
+    """SAE to Q of the slowest read, and the slice's energies."""
     half = vdd / 2
     time = table["time"]
     q = measure.column(table, "v(q)")
@@ -308,8 +411,41 @@ def slice_figures(table, vdd):
         "amplifier_q_ns": max(delays),
         "read_pj": float(np.mean([cycle_pj(cycle) for cycle in SLICE_READS])),
         "write_pj": float(np.mean([cycle_pj(cycle) for cycle in SLICE_WRITES])),
-        "standby_ua": mean_ua(table, "i(vvddp)", *SLICE_STANDBY_NS) + mean_ua(table, "i(vvdd)", *SLICE_STANDBY_NS),
-        "sleep_ua": mean_ua(table, "i(vvdd)", *SLICE_SLEEP_NS),
+    }
+
+
+def settled_ua(table, branches, stop_ns, what):
+    """Mean current over the last window, in uA, which must agree with the window before it."""
+    windows = [(stop_ns - 2 * STANDBY_WINDOW_NS, stop_ns - STANDBY_WINDOW_NS), (stop_ns - STANDBY_WINDOW_NS, stop_ns)]
+    earlier, last = (sum(mean_ua(table, branch, *window) for branch in branches) for window in windows)
+    if abs(last - earlier) > max(SETTLED_FRACTION * abs(last), SETTLED_UA):
+        raise measure.MeasureError(f"the {what} current has not settled: {earlier:.4g} uA, then {last:.4g} uA")
+    return last
+
+
+def level_at(table, name, at, vdd, want, what):
+    level = measure.logic(measure.value_at(table["time"], measure.column(table, name), at), vdd)
+    if level != want:
+        raise measure.MeasureError(f"{name} is not {'high' if want else 'low'} at {at} ns in the {what} run")
+
+
+def standby_figures(control, slices, switch, vdd):
+    """Standby currents of the blocks in uA, each settled, and the sleep currents of the array and the slice."""
+    before = STANDBY_NS - 1.0
+    level_at(control, "v(hold)", before, vdd, 0, "control standby")
+    level_at(control, "v(idle)", before, vdd, 1, "control standby")
+    level_at(control, "v(hold)", CONTROL_SLEEP_STOP_NS, vdd, 1, "control sleep")
+    level_at(slices, "v(hold)", before, vdd, 0, "slice standby")
+    level_at(slices, "v(hold)", SLICE_SLEEP_STOP_NS, vdd, 1, "slice sleep")
+    level_at(switch, "v(hold)", STANDBY_NS, vdd, 0, "power switch standby")
+    level_at(switch, "v(vddp)", STANDBY_NS, vdd, 1, "power switch standby")
+    return {
+        "control_ua": settled_ua(control, CONTROL_BRANCHES, STANDBY_NS, "control block's standby"),
+        "slice_ua": settled_ua(slices, ("i(vvddp)", "i(vvdd)"), STANDBY_NS, "slice's standby"),
+        "switch_ua": settled_ua(switch, ("i(vsup)",), STANDBY_NS, "power switch's standby"),
+        # the array's cells and the decoder's always-on part, with HOLD high
+        "array_sleep_ua": settled_ua(control, ("i(vbranch_array)",), CONTROL_SLEEP_STOP_NS, "array's sleep"),
+        "slice_sleep_ua": settled_ua(slices, ("i(vvdd)",), SLICE_SLEEP_STOP_NS, "slice's sleep"),
     }
 
 
@@ -337,7 +473,7 @@ def printed_figures(path, names):
     return found
 
 
-def parameters(control, control_energy, slices, switch, vdd):
+def parameters(control, control_energy, slices, standby, switch, vdd):
     """The model's parameters from the block figures."""
     return {
         "vdd_v": vdd,
@@ -352,10 +488,15 @@ def parameters(control, control_energy, slices, switch, vdd):
         "read_pj": control_energy["read_pj"] + SLICES * slices["read_pj"],
         "write_pj": control_energy["write_pj"] + SLICES * slices["write_pj"],
         "idle_cycle_pj": control_energy["idle_cycle_pj"],
-        "standby_ua": control_energy["standby_ua"] + SLICES * slices["standby_ua"],
-        "sleep_ua": (control_energy["sleep_ua"] + SLICES * slices["sleep_ua"]
+        "standby_ua": standby_ua(standby),
+        "sleep_ua": (standby["array_sleep_ua"] + SLICES * standby["slice_sleep_ua"]
                      + max(switch["sleep_ua"], switch["sleep_running_ua"])),
     }
+
+
+def standby_ua(standby):
+    """The macro's standby current: the control block with its decoder and array, four slices and the power switch."""
+    return standby["control_ua"] + SLICES * standby["slice_ua"] + standby["switch_ua"]
 
 
 def write_parameters(path, values):
@@ -573,13 +714,25 @@ def error_pct(model, transistors):
     return 100.0 * abs(model - transistors) / transistors
 
 
-def main():
+def comparing(argv, environ):
+    """True when the energy, leak and wake comparisons are asked for."""
+    unknown = [word for word in argv if word != COMPARE_FLAG]
+    if unknown:
+        raise BenchError(f"unknown arguments {' '.join(unknown)}; the only option is {COMPARE_FLAG}")
+    setting = environ.get(COMPARE_ENV, "")
+    if setting not in ("", "0", "1"):
+        raise BenchError(f"{COMPARE_ENV} must be 0 or 1, not '{setting}'")
+    return COMPARE_FLAG in argv or setting == "1"
+
+
+def main(argv):
+    compare = comparing(argv, os.environ)
     env, kit_file = environment()
     folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     vdd = float(env["SIGNOFF_VDD"])
     decks = lambda tag, title, body: spice(folder, tag, title, body, header, netlist, kit_file)  # noqa: E731
 
-    # SIMULATIONS
+    # BLOCK SIMULATIONS
     # One ngspice run at a time, because a whole-macro run holds about 2.5 GB
     # and CI fills every core with other testbenches.
     decks("control", "control block, decoder and array: stage delays and branch charges", control_deck())
@@ -594,62 +747,70 @@ def main():
     switch = printed_figures(log, ("wake_delay_ns", "lowtime_ns", "entry_after_idle_ns", "sleep_ua",
                                    "sleep_running_ua"))
 
-    decks("read", "Volrin read testbench, whole macro", whole_macro_deck("read.sp"))
-    decks("energy", "Volrin read energy testbench, whole macro", whole_macro_deck("energy.sp"))
-    log = decks("leak", "Volrin retention leakage testbench, whole macro", whole_macro_deck("leak.sp"))
-    currents = leak.leakage(measure.load_samples(log), leak_program()[1])
-    transistor_retention = max(currents["stopped_vsupply"], currents["running_vsupply"])
-    decks("wake", "Volrin wake testbench, whole macro", whole_macro_deck("wake.sp"))
+    decks("control_standby", "control block, decoder and array in standby, clock stopped", control_standby_deck())
+    decks("slice_standby", "bit slice in standby, then asleep", slice_standby_deck())
+    decks("switch_standby", "power switch awake with the clock stopped", switch_standby_deck())
+    standby = standby_figures(measure.load_table(os.path.join(folder, "control_standby.txt")),
+                              measure.load_table(os.path.join(folder, "slice_standby.txt")),
+                              measure.load_table(os.path.join(folder, "switch_standby.txt")), vdd)
 
-    values = parameters(control, control_energy, slices, switch, vdd)
+    # WHOLE-MACRO SIMULATIONS
+    decks("read", "Volrin read testbench, whole macro", whole_macro_deck("read.sp"))
+    if compare:
+        decks("energy", "Volrin read energy testbench, whole macro", whole_macro_deck("energy.sp"))
+        log = decks("leak", "Volrin retention leakage testbench, whole macro", whole_macro_deck("leak.sp"))
+        currents = leak.leakage(measure.load_samples(log), leak_program()[1])
+        transistor_retention = max(currents["stopped_vsupply"], currents["running_vsupply"])
+        decks("wake", "Volrin wake testbench, whole macro", whole_macro_deck("wake.sp"))
+
+    values = parameters(control, control_energy, slices, standby, switch, vdd)
     params_file = os.path.join(folder, "volrin_params.txt")
     write_parameters(params_file, values)
     for name, value in values.items():
         print(f"parameter {name} {value:.4g}")
 
-    # MODEL
+    # MODEL AGAINST THE TRANSISTORS
     program = read_program()
     q_changes, _, counters = run_model(folder, "read", program, program.end_ns, params_file)
-    if counters.get("timing_violations", 1) or counters.get("sleep_window_violations", 1):
+    if counters.get("timing_violations", 1):
         raise measure.MeasureError("the read program violates the model's timing checks")
     stop = program.end_ns - PERIOD_NS + 1.0
     times = read.access_times(model_table(program, q_changes, vdd, stop), program, vdd)
     model_access = max(value for _, value in times)
-
-    program = energy_program()
-    _, samples, _ = run_model(folder, "energy", program, program.end_ns, params_file)
-    model_read_pj = model_energy_per_read(samples, program)
-
-    program, segments = wake_program()
-    q_changes, _, _ = run_model(folder, "wake", program, program.end_ns, params_file)
-    table = model_table(program, q_changes, vdd, program.end_ns)
-    words, _ = st.replay(program)
-    model_wake = max(wake.wake_time(table, program, segment, words, vdd) for segment in segments)
-
-    # TRANSISTORS
-    program = read_program()
     table = measure.load_table(os.path.join(folder, "read.txt"))
     transistor_access = max(value for _, value in read.access_times(table, program, vdd))
-    table = measure.load_table(os.path.join(folder, "energy.txt"))
-    transistor_read_pj, _, _ = energy.energies(table, energy_program(), vdd)
-
     measure.report("model_access_ns", model_access)
     measure.report("transistor_access_ns", transistor_access)
-    measure.report("model_read_pj", model_read_pj)
-    measure.report("transistor_read_pj", transistor_read_pj)
-    program, segments = wake_program()
-    table = measure.load_table(os.path.join(folder, "wake.txt"))
-    words, _ = st.replay(program)
-    transistor_wake = max(wake.wake_time(table, program, segment, words, vdd) for segment in segments)
-    measure.report("model_wake_ns", model_wake)
-    measure.report("transistor_wake_ns", transistor_wake)
+    measure.report("standby_control_ua", standby["control_ua"])
+    measure.report("standby_slice_ua", standby["slice_ua"])
+    measure.report("standby_switch_ua", standby["switch_ua"])
+    measure.report("standby_ua", values["standby_ua"])
     measure.report("model_retention_ua", values["sleep_ua"])
-    measure.report("transistor_retention_ua", transistor_retention)
+
+    if compare:
+        program = energy_program()
+        _, samples, _ = run_model(folder, "energy", program, program.end_ns, params_file)
+        measure.report("model_read_pj", model_energy_per_read(samples, program))
+        table = measure.load_table(os.path.join(folder, "energy.txt"))
+        transistor_read_pj, _, _ = energy.energies(table, program, vdd)
+        measure.report("transistor_read_pj", transistor_read_pj)
+
+        program, segments = wake_program()
+        q_changes, _, _ = run_model(folder, "wake", program, program.end_ns, params_file)
+        table = model_table(program, q_changes, vdd, program.end_ns)
+        words, _ = st.replay(program)
+        measure.report("model_wake_ns", max(wake.wake_time(table, program, segment, words, vdd)
+                                            for segment in segments))
+        table = measure.load_table(os.path.join(folder, "wake.txt"))
+        measure.report("transistor_wake_ns", max(wake.wake_time(table, program, segment, words, vdd)
+                                                 for segment in segments))
+        measure.report("transistor_retention_ua", transistor_retention)
+
     measure.report("access_error_pct", error_pct(model_access, transistor_access))
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, measure.MeasureError) as error:
         sys.exit(f"model: {error}")

@@ -3,7 +3,7 @@
 .include spice/bit_slice.spice
 .csparam vsup={vdd}
 .option klu
-.param iflip1=0 iflip0=0
+.param iflip1=5u iflip0=10u
 
 * SUPPLIES
 vsup sup 0 {vdd}
@@ -155,7 +155,7 @@ vwin1 win1 0 pwl(0 1 6.3n 1 6.4n 0)
 binj xslice.s xslice.sb i = 0.5*(v(win1)*{iflip1}*(v(wl0) > {0.5*vdd} ? 1 : 0) - (1 - v(win1))*{iflip0}*(v(wl15) > {0.5*vdd} ? 1 : 0))
 
 * INITIAL STATE
-* a checkerboard with row 0 column 0 at 1 and row 15 column 0 at 0, and the replica cells
+* a checkerboard with row 0 column 0 at 1 and row 15 column 0 at 0, and the replica's cells
 .ic v(xr0c0.q)={vdd} v(xr0c0.qb)=0 v(xr0c1.q)={vdd} v(xr0c1.qb)=0 v(xr0c2.q)=0 v(xr0c2.qb)={vdd} v(xr0c3.q)={vdd} v(xr0c3.qb)=0
 .ic v(xr1c0.q)={vdd} v(xr1c0.qb)=0 v(xr1c1.q)=0 v(xr1c1.qb)={vdd} v(xr1c2.q)={vdd} v(xr1c2.qb)=0 v(xr1c3.q)=0 v(xr1c3.qb)={vdd}
 .ic v(xr2c0.q)=0 v(xr2c0.qb)={vdd} v(xr2c1.q)={vdd} v(xr2c1.qb)=0 v(xr2c2.q)=0 v(xr2c2.qb)={vdd} v(xr2c3.q)={vdd} v(xr2c3.qb)=0
@@ -172,49 +172,55 @@ binj xslice.s xslice.sb i = 0.5*(v(win1)*{iflip1}*(v(wl0) > {0.5*vdd} ? 1 : 0) -
 .ic v(xr13c0.q)={vdd} v(xr13c0.qb)=0 v(xr13c1.q)=0 v(xr13c1.qb)={vdd} v(xr13c2.q)={vdd} v(xr13c2.qb)=0 v(xr13c3.q)=0 v(xr13c3.qb)={vdd}
 .ic v(xr14c0.q)=0 v(xr14c0.qb)={vdd} v(xr14c1.q)={vdd} v(xr14c1.qb)=0 v(xr14c2.q)=0 v(xr14c2.qb)={vdd} v(xr14c3.q)={vdd} v(xr14c3.qb)=0
 .ic v(xr15c0.q)=0 v(xr15c0.qb)={vdd} v(xr15c1.q)=0 v(xr15c1.qb)={vdd} v(xr15c2.q)={vdd} v(xr15c2.qb)=0 v(xr15c3.q)=0 v(xr15c3.qb)={vdd}
-.ic v(xc.xrc0.q)=0 v(xc.xrc1.q)=0 v(xc.xrc2.q)=0 v(xc.xrc3.q)=0 v(xc.xrc4.q)=0 v(xc.xrc5.q)=0 v(xc.xrc6.q)=0 v(xc.xrc7.q)=0 v(xc.xrc8.q)=0 v(xc.xrc9.q)=0 v(xc.xrc10.q)=0 v(xc.xrc11.q)=0 v(xc.xrc12.q)=0 v(xc.xrc13.q)=0 v(xc.xrc14.q)=0 v(xc.xrc15.q)=0
+.ic v(xc.rq0)=0 v(xc.rq1)=0 v(xc.xrc2.q)=0 v(xc.xrc3.q)=0 v(xc.xrc4.q)=0 v(xc.xrc5.q)=0 v(xc.xrc6.q)=0 v(xc.xrc7.q)=0 v(xc.xrc8.q)=0 v(xc.xrc9.q)=0 v(xc.xrc10.q)=0 v(xc.xrc11.q)=0 v(xc.xrc12.q)=0 v(xc.xrc13.q)=0 v(xc.xrc14.q)=0 v(xc.xrc15.q)=0
 
 .control
 set num_threads=1
 let vh = vsup/2
 
-* BISECTION
-* Each pass reads both polarities with their own injected current. A pass
-* whose decision holds raises the lower bound of that polarity, one that
-* flips lowers the upper bound. The first pass has no injection, so it
-* settles the sign of the margin, and gives the cell currents at SAE.
-let lo1 = -20e-6
-let hi1 = 108e-6
-let lo0 = -20e-6
-let hi0 = 108e-6
+* FLIP SEARCH
+* The split 0.6 ns after SAE falls almost linearly with the injected current
+* (about 0.033 V/uA at tt and 0.045 V/uA at ss 105 C, curving by a few mV over
+* 20 uA), so each polarity's flip current is found by secant steps. The first
+* pass injects the deck's own parameters, near the flip currents seen across
+* the corners, and gives the cell currents at SAE. The second steps by a
+* nominal slope, and each later one by the secant through the last two
+* passes. A polarity has converged once its next step is under 1.5 uA, where
+* the split's curvature moves the secant's flip current by under 0.06 uA, so
+* the margin's resolution is 0.1 uA. Every pass reads both polarities, and
+* the later passes stop 50 ps after the second decision.
+let gain = 0.036/1u
+let step_limit = 1.5u
+let low_limit = -20u
+let high_limit = 108u
+let try1 = 5u
+let try0 = 10u
+let last1 = 0
+let last0 = 0
+let split1 = 0
+let split0 = 0
 let cell1 = 0
 let cell0 = 0
-let slo1 = -9
-let shi1 = 9
-let slo0 = -9
-let shi0 = 9
+let tstop = 9.7n
+let judged = 1
+let converged = 0
 let passes = 0
-let pass = 0
-while pass lt 6
-  if pass eq 0
-    let try1 = 0
-    let try0 = 0
+while passes lt 5
+  if passes eq 0
+    save v(sae) v(xslice.s) v(xslice.sb) @m.xr0c0.xal.msky130_fd_pr__nfet_01v8[id] @m.xr0c0.xar.msky130_fd_pr__nfet_01v8[id] @m.xr15c0.xal.msky130_fd_pr__nfet_01v8[id] @m.xr15c0.xar.msky130_fd_pr__nfet_01v8[id]
   else
-    let try1 = (lo1 + hi1)/2
-    let try0 = (lo0 + hi0)/2
+    alterparam iflip1 = $&try1
+    alterparam iflip0 = $&try0
+    reset
+    save v(sae) v(xslice.s) v(xslice.sb)
   end
-  alterparam iflip1 = $&try1
-  alterparam iflip0 = $&try0
-  reset
-  save v(sae) v(xslice.s) v(xslice.sb) @m.xr0c0.xal.msky130_fd_pr__nfet_01v8[id] @m.xr0c0.xar.msky130_fd_pr__nfet_01v8[id] @m.xr15c0.xal.msky130_fd_pr__nfet_01v8[id] @m.xr15c0.xar.msky130_fd_pr__nfet_01v8[id]
-  tran 10p 9.7n 0 50p
+  tran 10p $&tstop 0 50p
   let ts1 = -1
   let ts0 = -1
-  let d1 = 0
-  let d0 = 0
   meas tran ts1 when v(sae)=$&vh rise=1 td=1.3n
   meas tran ts0 when v(sae)=$&vh rise=1 td=6.8n
-  if (ts1 lt 1.3n) or (ts1 gt 5.3n) or (ts0 lt 6.8n) or (ts0 gt 9n)
+  if (ts1 lt 1.3n) or (ts1 gt 5.3n) or (ts0 lt 6.8n) or (ts0 gt 9n) or (ts0 gt tstop - 0.62n)
+    let judged = 0
     break
   end
 
@@ -222,47 +228,60 @@ while pass lt 6
   let tj1 = ts1 + 0.6n
   let tj0 = ts0 + 0.6n
   let split = v(xslice.s) - v(xslice.sb)
+  let d1 = 1000
+  let d0 = -1000
   meas tran d1 find split at=$&tj1
   meas tran d0 find split at=$&tj0
   let d0 = -d0
-  if pass eq 0
+  if (abs(d1) gt 10) or (abs(d0) gt 10)
+    let judged = 0
+    break
+  end
+  if passes eq 0
     let c1 = abs(@m.xr0c0.xar.msky130_fd_pr__nfet_01v8[id]) - abs(@m.xr0c0.xal.msky130_fd_pr__nfet_01v8[id])
     let c0 = abs(@m.xr15c0.xal.msky130_fd_pr__nfet_01v8[id]) - abs(@m.xr15c0.xar.msky130_fd_pr__nfet_01v8[id])
     meas tran cell1 find c1 at=$&ts1
     meas tran cell0 find c0 at=$&ts0
+    let tstop = ts0 + 0.65n
   end
-  let held1 = d1 gt 0.1
-  let held0 = d0 gt 0.1
-  if held1
-    let lo1 = try1
-    let slo1 = d1
+
+  * next currents
+  if passes eq 0
+    let next1 = try1 + (d1 - 0.1)/gain
+    let next0 = try0 + (d0 - 0.1)/gain
   else
-    let hi1 = try1
-    let shi1 = d1
+    if (abs(d1 - split1) lt 1e-6) or (abs(d0 - split0) lt 1e-6)
+      let judged = 0
+      break
+    end
+    let next1 = try1 - (d1 - 0.1)*(try1 - last1)/(d1 - split1)
+    let next0 = try0 - (d0 - 0.1)*(try0 - last0)/(d0 - split0)
   end
-  if held0
-    let lo0 = try0
-    let slo0 = d0
-  else
-    let hi0 = try0
-    let shi0 = d0
-  end
+  let next1 = (next1 lt low_limit)*low_limit + (next1 gt high_limit)*high_limit + (next1 ge low_limit)*(next1 le high_limit)*next1
+  let next0 = (next0 lt low_limit)*low_limit + (next0 gt high_limit)*high_limit + (next0 ge low_limit)*(next0 le high_limit)*next0
+  let converged = (passes gt 0) and (abs(next1 - try1) le step_limit) and (abs(next0 - try0) le step_limit)
+  let last1 = try1
+  let last0 = try0
+  let split1 = d1
+  let split0 = d0
+  let try1 = next1
+  let try0 = next0
   let passes = passes + 1
-  let pass = pass + 1
+  if converged
+    break
+  end
 end
 
 * FIGURES
-* The flip current of each polarity lies in its last bracket, where the split
-* crosses the 0.1 V limit between the two ends. It is placed by interpolating
-* that split, or in the middle when an end was never simulated. Their mean is the
-* differential current at SAE and half their difference the offset. A pass
-* that could not be judged leaves the margin far negative.
-let cross1 = (slo1 gt 0.1) and (shi1 le 0.1)
-let cross0 = (slo0 gt 0.1) and (shi0 le 0.1)
-let flip1 = cross1*(lo1 + (hi1 - lo1)*(slo1 - 0.1)/(slo1 - shi1 + 1e-12)) + (1 - cross1)*(lo1 + hi1)/2
-let flip0 = cross0*(lo0 + (hi0 - lo0)*(slo0 - 0.1)/(slo0 - shi0 + 1e-12)) + (1 - cross0)*(lo0 + hi0)/2
+* Each flip current is the last secant step's, which was not simulated. The
+* mean of the two is the differential current at SAE and half their
+* difference the offset. A pass that could not be judged, or a search that
+* did not converge, leaves the margin far negative.
+let flip1 = try1
+let flip0 = try0
 let worse = (flip1 lt flip0)*flip1 + (flip1 ge flip0)*flip0
-let margin_ua = (passes eq 6)*worse*1e6 + (passes lt 6)*(-1000)
+let valid = judged and converged
+let margin_ua = valid*worse*1e6 + (1 - valid)*(-1000)
 let flip1_ua = flip1*1e6
 let flip0_ua = flip0*1e6
 let offset_ua = (flip0 - flip1)/2*1e6

@@ -16,8 +16,6 @@ module volrin_model (
   real vdd_v               = 1.80;
   real setup_ns            = 1.0;
   real hold_ns             = 0.5;
-  real sleep_setup_ns      = 1.5;
-  real sleep_hold_ns       = 0.1;
   real clock_latch_ns      = 0.344;   // CLK to WLEN, clock buffer and input latches
   real decode_wordline_ns  = 0.245;   // WLEN to the far wordline
   real replica_sae_ns      = 0.396;   // wordline to SAE through the replica column
@@ -43,10 +41,9 @@ module volrin_model (
   int   access_id = 0;     // numbers the accesses, so a late event of an old one is dropped
   int   reads = 0, writes = 0;
   int   timing_violations = 0;
-  int   sleep_window_violations = 0;
+  logic entering = 1'b0;   // SLEEP taken, waiting for the access in flight before HOLD rises
   realtime last_settle = 0;
   realtime last_clock_rise = -1.0e9;
-  realtime last_sleep_rise = -1.0e9;
   realtime last_change_ce = -1.0e9, last_change_we = -1.0e9;
   realtime last_change_a = -1.0e9, last_change_d = -1.0e9;
   logic [5:0] present_a = 6'd0, previous_a = 6'd0;   // A now and before its last change
@@ -71,8 +68,6 @@ module volrin_model (
         "vdd_v":              vdd_v = value;
         "setup_ns":           setup_ns = value;
         "hold_ns":            hold_ns = value;
-        "sleep_setup_ns":     sleep_setup_ns = value;
-        "sleep_hold_ns":      sleep_hold_ns = value;
         "clock_latch_ns":     clock_latch_ns = value;
         "decode_wordline_ns": decode_wordline_ns = value;
         "replica_sae_ns":     replica_sae_ns = value;
@@ -161,12 +156,10 @@ module volrin_model (
 
   // ACCESS
   always @(posedge CLK) begin
-    logic sleep_window, violated;
+    logic violated;
     settle();
     last_clock_rise = $realtime;
-    sleep_window = SLEEP === 1'b1 && $realtime - last_sleep_rise < sleep_setup_ns;
-    if (sleep_window) sleep_window_warning();
-    if (!asleep) begin
+    if (!asleep && !entering) begin
       access_id = access_id + 1;
       cycle_ce = CE;
       cycle_we = WE;
@@ -177,8 +170,8 @@ module volrin_model (
                                   $realtime - last_change_a < setup_ns ||
                                   $realtime - last_change_d < setup_ns && WE !== 1'b0)) ||
                  $isunknown(CE) || (CE === 1'b1 && ($isunknown({WE, A}) || (WE === 1'b1 && $isunknown(D))));
-      if (violated || (sleep_window && CE !== 1'b0)) begin
-        if (violated) $display("%t volrin_model: setup violation or unknown input at a rising CLK edge", $realtime);
+      if (violated) begin
+        $display("%t volrin_model: setup violation or unknown input at a rising CLK edge", $realtime);
         in_flight = 1'b1;
         spoil_cycle();
         if (!$isunknown(previous_a) && may_write(CE, WE) && $realtime - last_change_a < setup_ns)
@@ -220,32 +213,45 @@ module volrin_model (
   endtask
 
   // SLEEP
-  // HOLD rises once the access in flight has ended. It falls on the first
-  // falling CLK edge after the always-on delay from the falling SLEEP.
-  always @(posedge SLEEP) begin
-    if ($realtime - last_clock_rise < sleep_hold_ns && !asleep) begin
-      sleep_window_warning();
-      if (in_flight && cycle_ce !== 1'b0) spoil_cycle();
-    end
-    released = 1'b0;
-    wait (!in_flight || !SLEEP);
-    if (SLEEP) begin
+  // The power switch samples SLEEP at each falling CLK edge. Once it is taken
+  // no access starts, the access in flight runs whole, and HOLD rises
+  // sleep_entry_ns after it has ended. A clock that stays low through
+  // clock_low_ns with SLEEP high counts as stopped, and SLEEP is then taken
+  // without an edge.
+  // HOLD falls on the first falling CLK edge after the always-on delay from
+  // the falling SLEEP.
+  task automatic enter_sleep();
+    entering = 1'b1;
+    forever begin
+      wait (!in_flight || SLEEP !== 1'b1);
+      if (SLEEP !== 1'b1) break;
       #(sleep_entry_ns);
-      if (SLEEP && !asleep) begin
+      if (SLEEP !== 1'b1 || asleep) break;
+      // an access taken at an edge during the entry runs whole first
+      if (!in_flight) begin
         settle();
         asleep = 1'b1;
         access_id = access_id + 1;
         Q = 4'b0000;
+        break;
       end
     end
+    entering = 1'b0;
+  endtask
+
+  task automatic sleep_on_stopped_clock(realtime rise_before);
+    #(clock_low_ns);
+    if (!asleep && !entering && SLEEP === 1'b1 && CLK === 1'b0 && last_clock_rise == rise_before) enter_sleep();
+  endtask
+
+  always @(posedge SLEEP) begin
+    released = 1'b0;
+    if (CLK === 1'b0 && !asleep) fork sleep_on_stopped_clock(last_clock_rise); join_none
   end
 
-  always @(posedge SLEEP) last_sleep_rise = $realtime;
-
-  function automatic void sleep_window_warning();
-    sleep_window_violations = sleep_window_violations + 1;
-    $display("%t volrin_model: warning, SLEEP rose inside its window around a rising CLK edge", $realtime);
-  endfunction
+  always @(negedge CLK) begin
+    if (SLEEP === 1'b1 && !asleep && !entering) fork enter_sleep(); join_none
+  end
 
   always @(negedge SLEEP) begin
     #(hold_delay_ns);

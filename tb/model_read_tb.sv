@@ -69,7 +69,6 @@ module model_read_tb;
         $fdisplay(trace, "reads %0d", dut.reads);
         $fdisplay(trace, "writes %0d", dut.writes);
         $fdisplay(trace, "timing_violations %0d", dut.timing_violations);
-        $fdisplay(trace, "sleep_window_violations %0d", dut.sleep_window_violations);
         $fdisplay(trace, "access_ns %.6f", dut.access_ns);
         $fdisplay(trace, "done");
         $fclose(trace);

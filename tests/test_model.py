@@ -60,7 +60,7 @@ def test_control_stages_take_the_slowest_read():
 
 def test_control_stages_pick_the_slow_read_wherever_it_is():
     early = model.control_stages(control_table(slow_read=1), VDD)
-    late = model.control_stages(control_table(slow_read=7), VDD)
+    late = model.control_stages(control_table(slow_read=4), VDD)
     assert early["replica_sae_ns"] == pytest.approx(late["replica_sae_ns"], abs=0.01) == pytest.approx(0.8, abs=0.01)
 
 
@@ -263,3 +263,171 @@ def test_unknown_parameter_fails(tmp_path):
     program = read_program()
     with pytest.raises(model.BenchError):
         model.run_model(str(tmp_path), "read", program, program.end_ns, str(params))
+
+
+# SLEEP TAKEN AT A RISING EDGE
+
+def run_events(folder, lines, params="standby_ua 1000\nsleep_ua 0\n"):
+    """Runs the model on raw event lines; returns its Q changes and counters."""
+    events = os.path.join(folder, "raw_events.txt")
+    trace = os.path.join(folder, "raw_trace.txt")
+    params_file = os.path.join(folder, "raw_params.txt")
+    with open(events, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    with open(params_file, "w") as stream:
+        stream.write(params)
+    binary = os.path.join(folder, "raw.vvp")
+    model.run(["iverilog", "-g2012", "-o", binary, model.MODEL, model.MODEL_TB], folder, "iverilog_raw")
+    model.run(["vvp", "-n", binary, f"+volrin_params={params_file}", f"+events={events}", f"+trace={trace}"],
+              folder, "vvp_raw")
+    return model.parse_trace(trace)
+
+
+def read_with_sleep(sleep_ps, clock_edges=(10000, 20000, 30000, 40000)):
+    """A read of word 5 (stored 1010) at 10 ns, SLEEP rising at sleep_ps, the clock running to 45 ns."""
+    lines = ["mem 5 10", "at 0 A0 1", "at 0 A2 1", "at 0 CE 1"]
+    changes = [(at, "CLK", 1) for at in clock_edges] + [(at + 5000, "CLK", 0) for at in clock_edges]
+    changes.append((sleep_ps, "SLEEP", 1))
+    changes.append((12000, "CE", 0))
+    lines += [f"at {at} {pin} {level}" for at, pin, level in sorted(changes)]
+    lines.append("end 60000")
+    return lines
+
+
+@needs_icarus
+@pytest.mark.parametrize("offset_ps", [-1500, -180, -50, 0, 50, 100, 300])
+def test_a_read_near_a_rising_sleep_runs_whole(tmp_path, offset_ps):
+    q, energy, counters = run_events(str(tmp_path), read_with_sleep(10000 + offset_ps))
+    assert counters["timing_violations"] == 0
+    # Q is unknown only between SAE and the access time, and the read ran
+    # whether its edge sampled SLEEP high or low
+    assert not any("x" in bits for time_ns, bits in q if not 10.5 < time_ns < 12.4)
+    assert q[-1][1] != "xxxx"
+    assert any(bits == "1010" and 10.0 < time_ns < 13.0 for time_ns, bits in q)
+    assert counters["reads"] == 1
+
+
+@needs_icarus
+def test_sleep_is_taken_at_the_falling_edge_while_the_clock_runs(tmp_path):
+    # Standby draws 1 mA (1.8 pJ a ns) and sleep nothing, so the energy shows
+    # the mode. SLEEP rises at 13 ns, after the read at 10 ns has ended, and
+    # is taken at the falling edge at 15 ns, so HOLD rises sleep_entry_ns later
+    # and the edge at 20 ns costs nothing.
+    params = "standby_ua 1000\nsleep_ua 0\nread_pj 6\nidle_cycle_pj 0.5\nsleep_entry_ns 0.7\n"
+    _, energy, _ = run_events(str(tmp_path), read_with_sleep(13000), params)
+    samples = dict(energy)
+    assert samples[15.0] == pytest.approx(15.0 * 1.8 + 6.0, rel=1e-3)
+    assert samples[25.0] - samples[15.0] == pytest.approx(0.7 * 1.8, rel=1e-3)
+    assert samples[45.0] - samples[25.0] == pytest.approx(0.0, abs=1e-6)
+
+
+@needs_icarus
+def test_sleep_with_a_stopped_clock_is_taken_after_the_low_time(tmp_path):
+    lines = ["at 10000 CLK 1", "at 15000 CLK 0", "at 20000 SLEEP 1", "end 60000"]
+    _, energy, _ = run_events(str(tmp_path), lines, "standby_ua 1000\nsleep_ua 0\nidle_cycle_pj 0\nclock_low_ns 8\nsleep_entry_ns 1\n")
+    final = energy[-1][1]
+    # awake to 20 + 8 + 1 ns at 1.8 pJ a ns, then asleep
+    assert final == pytest.approx(29.0 * 1.8, rel=1e-3)
+
+
+@needs_icarus
+def test_a_sleep_window_parameter_is_no_longer_known(tmp_path):
+    with pytest.raises(model.BenchError):
+        run_events(str(tmp_path), ["end 1000"], "sleep_setup_ns 1.5\n")
+
+
+# STANDBY RUNS
+
+def steady_table(stop_ns, currents, drift_ua_per_ns=0.0):
+    time = np.arange(0.0, stop_ns + 0.25, 0.5)
+    table = {"time": time}
+    for name, ua in currents.items():
+        table[name] = -(ua + drift_ua_per_ns * time) * 1e-6
+    return table
+
+
+def test_settled_current_is_read_in_ua():
+    table = steady_table(200.0, {"i(a)": 3.0, "i(b)": 0.5})
+    assert model.settled_ua(table, ("i(a)", "i(b)"), 200.0, "test") == pytest.approx(3.5, rel=1e-3)
+
+
+def test_a_current_still_moving_fails():
+    table = steady_table(200.0, {"i(a)": 1.0}, drift_ua_per_ns=0.01)
+    with pytest.raises(measure.MeasureError):
+        model.settled_ua(table, ("i(a)",), 200.0, "test")
+
+
+def test_a_missing_branch_fails():
+    with pytest.raises(measure.MeasureError):
+        model.settled_ua(steady_table(200.0, {"i(a)": 1.0}), ("i(b)",), 200.0, "test")
+
+
+def standby_tables(hold_switch=0.0):
+    control = steady_table(model.CONTROL_SLEEP_STOP_NS, {name: 0.25 for name in model.CONTROL_BRANCHES})
+    control["v(hold)"] = np.where(control["time"] > model.STANDBY_NS, VDD, 0.0)
+    control["v(idle)"] = np.full(control["time"].shape, VDD)
+    slices = steady_table(model.SLICE_SLEEP_STOP_NS, {"i(vvddp)": 1.0, "i(vvdd)": 0.1})
+    asleep = slices["time"] > model.STANDBY_NS + 1.0
+    slices["i(vvddp)"] = np.where(asleep, 0.0, slices["i(vvddp)"])
+    slices["i(vvdd)"] = np.where(asleep, -0.02e-6, slices["i(vvdd)"])
+    slices["v(hold)"] = np.where(slices["time"] > model.STANDBY_NS, VDD, 0.0)
+    switch = steady_table(model.STANDBY_NS, {"i(vsup)": 0.05})
+    switch["v(hold)"] = np.full(switch["time"].shape, hold_switch)
+    switch["v(vddp)"] = np.full(switch["time"].shape, VDD)
+    return control, slices, switch
+
+
+def test_standby_is_summed_over_the_macro():
+    standby = model.standby_figures(*standby_tables(), VDD)
+    assert standby["control_ua"] == pytest.approx(0.75, rel=1e-3)
+    assert standby["slice_ua"] == pytest.approx(1.1, rel=1e-3)
+    assert standby["slice_sleep_ua"] == pytest.approx(0.02, rel=1e-3)
+    assert standby["array_sleep_ua"] == pytest.approx(0.25, rel=1e-3)
+    assert model.standby_ua(standby) == pytest.approx(0.75 + 4 * 1.1 + 0.05, rel=1e-3)
+
+
+def test_a_standby_run_left_in_sleep_fails():
+    with pytest.raises(measure.MeasureError):
+        model.standby_figures(*standby_tables(hold_switch=VDD), VDD)
+
+
+def test_standby_decks_set_every_stimulus_source():
+    control = "\n".join(model.control_standby_deck())
+    assert "pwl(0.0000n" not in control and "Vclk clk_s 0 0" in control and ".option method=gear" in control
+    slices = "\n".join(model.slice_standby_deck())
+    assert "vsae sae_in 0 0" in slices and "{0e-9+ton" not in slices and slices.count(" vcells 0 bitcell") == 64
+    assert "v(xdut.sb)" not in slices
+    switch = "\n".join(model.switch_standby_deck())
+    assert "Xdut sleep clk idle hold vddp vdd_pin 0 power_switch" in switch
+
+
+def test_set_sources_fails_on_a_changed_deck():
+    lines = ["Vclk clk 0 pwl(0 0 1n 1)", "Vce ce 0 pwl(0 0 1n 1)"]
+    assert model.set_sources(lines, {"vclk": "0", "vce": "0"}) == ["Vclk clk 0 0", "Vce ce 0 0"]
+    with pytest.raises(model.BenchError):
+        model.set_sources(lines, {"vclk": "0"})
+    with pytest.raises(model.BenchError):
+        model.set_sources(lines, {"vclk": "0", "vce": "0", "vwe": "0"})
+    with pytest.raises(model.BenchError):
+        model.set_sources(["Vclk clk 0 pwl(0 0", "+ 1n 1)"], {"vclk": "0"})
+
+
+# OPTIONS
+
+def test_comparisons_are_asked_for_by_flag_or_environment():
+    assert not model.comparing([], {})
+    assert model.comparing(["--compare"], {})
+    assert model.comparing([], {"VOLRIN_MODEL_COMPARE": "1"})
+    assert not model.comparing([], {"VOLRIN_MODEL_COMPARE": "0"})
+    with pytest.raises(model.BenchError):
+        model.comparing([], {"VOLRIN_MODEL_COMPARE": "yes"})
+    with pytest.raises(model.BenchError):
+        model.comparing(["--energy"], {})
+
+
+def test_a_missing_switch_figure_stops_the_bench(tmp_path):
+    log = tmp_path / "power_switch.log"
+    log.write_text("wake_delay_ns = 5.6\nlowtime_ns = 7.8\nsleep_ua = 0.01\nsleep_running_ua = 0.01\n")
+    with pytest.raises(measure.MeasureError, match="entry_after_idle_ns"):
+        model.printed_figures(str(log), ("wake_delay_ns", "lowtime_ns", "entry_after_idle_ns", "sleep_ua",
+                                         "sleep_running_ua"))
