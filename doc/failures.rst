@@ -146,8 +146,38 @@ Power switch
   SLEEP rising with CLK high.
 - **HOLD rising while IDLE is low.** With SLEEP 0.18 ns before a rising edge
   the HOLD latch went metastable and resolved after the access had started.
-  This is inherent to an asynchronous request near the edge, so it is a
-  timing rule for SLEEP rather than a circuit fix.
+  It was first left as a timing rule for SLEEP. SLEEP now passes a latch
+  that is open while CLK is high, and HOLD's set and reset act only while
+  CLK is low, so SLEEP is sampled at the falling edge, half a period from
+  the edge that starts an access. The sleep_phase testbench moves SLEEP
+  across the old window at tt, ss_cold and ff_hot.
+- **No defined power-up.** A write that the operating point left in flight
+  ran before the first clock edge at tt and 105 C, and HOLD could not stop
+  it, because its set waits for IDLE. A power-on reset now holds the HOLD
+  latch set while VDD comes up, whatever IDLE and SLEEP do.
+- **Power-on reset far too slow.** The first reset (an L = 8 um charger into
+  a 4 x 4 um capacitor) released 60 ns after VDD passed 1.62 V in a 20 ns
+  ramp at tt. An L = 4 um charger and a 3 x 3 um capacitor give 11 ns.
+- **Wake paced by fixed delays.** The long-channel wake delay is slowest
+  with slow devices at 105 C, where wake read 28.6 ns against 30 ns. HOLD's
+  release now waits for a VDDP level detector on VDD, which also starts the
+  strong header stage.
+- **Low-time detector inside a legal low phase.** Once it ran in every low
+  phase, the stopped-clock detector fired after 7.3 ns at ff_hot, inside the
+  8 ns low phase of a 20 % duty clock. Its capacitors went from 1.8 to
+  2.2 um, which gives 9.5 ns at ff_hot and 17 ns at ss and 105 C.
+- **A master-slave synchroniser cost 0.5 ns on entry and release.** Since
+  both of HOLD's stacks act only with CLK low, one latch open while CLK is
+  high does the same, and the slave stage was removed.
+- **Low-time detector costs energy.** Running in every low phase, it adds
+  about 0.16 pJ a cycle (power switch line 0.26 pJ against 0.11 pJ, energy
+  testbench at tt) and about 8 uA in standby with the clock running at tt.
+  Gating it by SLEEP would delay a sleep entry with the clock stopped by its
+  own 10 to 17 ns. This stays open with the read energy.
+- **VDDP slow to empty.** With the first discharge device (W 1, L 1 um) VDDP
+  took 108 ns to fall below 5 % at ss and 105 C, which set the length of
+  every sleep in the wake testbench. A W 4, L 0.5 um device empties it in
+  33 ns there.
 
 Control and row decoder
 -----------------------
@@ -164,7 +194,13 @@ Control and row decoder
   access latch alone. It is now NOR(access, PREB).
 - **Replica cells balanced at the operating point.** Without an initial
   condition ngspice leaves both nodes of the two active replica cells near
-  0.7 V. Every whole-macro testbench sets them by ``.ic``.
+  0.7 V. Every whole-macro testbench first set them by ``.ic``.
+- **Replica cells balanced after a power-up.** In a 20 ns ramp at ss_cold
+  the two active replica cells came up with q and qb both at 0.63 V, the
+  replica bitline fell slowly, SAE fired about 11 ns late and 6 of 12 bits
+  read wrong. The active replica cells are now the array's cell with qb
+  tied to VDDP, so they read as a stored 0 from the first access, and no
+  testbench presets them.
 - **Replica keeper fight.** The replica wordline followed WLEN through the
   copied decoder row and stayed up about 0.45 ns after SAE, while the keeper
   pulled the replica bitline up against two conducting cells at 100 to
@@ -231,15 +267,43 @@ Self-test controller and its testbenches
   registers the user inputs on the falling CLK edge, so their sources
   change away from the clock edges.
 
+Whole-macro testbenches
+-----------------------
+
+- **gmin stepping in every run.** With the new power switch, and with the
+  control block's latches forced by ``.ic``, ngspice's operating point fell
+  back to gmin stepping, which took about 80 s of a 190 s energy run. The
+  decks now steer the latches of both blocks to idle by ``.nodeset``, and
+  the same run takes 111 s with the same read energy.
+- **Standby taken before it had settled.** The model's standby current
+  came from a 1.2 ns window while the data lines still drained, 2.0 uA at
+  tt. In a settled run the slice's standby read 0.02 uA after 200 ns only
+  because its ``.ic`` held SB at VDD, which then leaked away over
+  microseconds. The model's standby runs start S and SB from the operating
+  point, settle at once at 5.8 nA a slice, and must agree with the window
+  before within 5 % or 1 nA.
+- **Slice sleep current falling as 1/t.** Once VDDP is off the slice's
+  current decays slowly, so its sleep run lasts 600 ns and is judged
+  against a 1 nA floor.
+- **Duty-cycle reads not timed.** The share read after the 20 % duty
+  accesses read the word before it again, so its access printed as
+  0.000 ns. Every read of the read testbench now changes every Q bit except
+  the repeated share read, and a read that does not switch Q is an error.
+- **Wordline enable counted during the ramp.** The first power-up
+  testbench counted WLEN above 20 % of the corner's VDD as a pulse, which
+  WLEN reached (0.42 V) while VDD was still ramping and HOLD held the
+  decoder. WLEN now counts above half the ramping VDD and above that floor,
+  while a wordline counts above 20 % of the corner's VDD, where a cell
+  could start to flip.
+
 Whole macro off the locked corners
 ----------------------------------
 
 - **A write before the first clock edge at tt and 105 C.** The read
   testbench at tt, 1.8 V and 105 C read 1 for a preset 0 in its first read.
   About 3 ns after the start, with CLK still low, BLB of array column 3 was
-  pulled to 0 V and the preset cell of row 15 flipped. The transient starts
-  from an operating point that leaves the control block's latches in an
-  arbitrary state, and at this temperature that state ran a write. The
-  locked corners do not show it. No fix is built: a power-on clear of the
-  control block, or testbenches that start in sleep, would make power-up
-  defined, and it stays open in signoff/pending.
+  pulled to 0 V and the preset cell of row 15 flipped, because the
+  operating point left a write in flight in the control block. The locked
+  corners did not show it. The power-on reset gives a real power-up a
+  defined state, and the testbenches, which start from an operating point
+  at full VDD, steer the control block to idle.

@@ -120,17 +120,22 @@ inverters after ``WLEN``.
 Sleep
 -----
 
-- ``HOLD`` rises once ``SLEEP`` is high and ``IDLE`` shows no access in
-  flight. A short blanking window after each rising ``CLK`` edge keeps
-  ``HOLD`` from rising before ``IDLE`` has fallen for an access that this edge
-  starts.
+- ``SLEEP`` passes a latch that is open while ``CLK`` is high, and ``HOLD``
+  is set and cleared only while ``CLK`` is low, so ``SLEEP`` is sampled at
+  the falling edge and ``HOLD`` moves half a period from the edge that
+  starts an access. Once the clock is detected stopped (a low phase longer
+  than 9.5 to 17 ns) the latch is held open.
+- ``HOLD`` rises once ``SLEEP`` and the sampled ``SLEEP`` are high and
+  ``IDLE`` shows no access in flight.
 - While ``HOLD`` is high the wordlines are clamped low on VDD, ``WLEN`` is
   low, precharge is on, the ``CE`` and ``WE`` latches are cleared and ``Q``
   is held low.
-- After ``SLEEP`` falls the header turns on, weak stage first. ``HOLD`` falls
-  at the first falling ``CLK`` edge after a delay that covers the VDDP ramp
-  at the slowest corner. If ``CLK`` stays low past that delay for more than
-  half a period, ``HOLD`` falls without an edge.
+- After ``SLEEP`` falls the header turns on, weak stage first. A detector on
+  VDD sees VDDP reach its level, turns on the strong stage and arms the
+  release, and ``HOLD`` falls at the next falling ``CLK`` edge, or at once
+  if the clock is stopped.
 - The first access is taken at the rising edge after ``HOLD`` falls.
 - Once ``HOLD`` is high with ``SLEEP`` high, ``CLK`` is gated at the power
   switch's input, so a running clock costs no current in sleep.
+- A power-on reset on VDD holds ``HOLD`` high while VDD comes up, whatever
+  ``IDLE`` and ``SLEEP`` do, and ``HOLD`` then falls by the release above.
