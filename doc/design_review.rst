@@ -131,21 +131,21 @@ Second review
        so HOLD stays high and the first access after a restart is dropped.
      - serious
      - HOLD also falls without an edge once CLK has stayed low for longer
-       than half a period after the delay. The clock may restart 25 ns after
-       the release.
+       than the low-time detector's 9.5 to 17 ns and VDDP is at its level.
+       The clock may restart 21 ns after the release.
      - Now: the third sleep of the wake testbench wakes with the clock
-       stopped low and restarts it 25 ns after the release. Its first read
-       was right 26.5 to 27.7 ns after the release at every corner.
+       stopped low and restarts it 21 ns after the release (it was 25 ns
+       with the first power switch).
    * - S2
      - SLEEP rising just after a rising CLK edge can meet an IDLE that has not
        fallen yet, and SLEEP just before the edge can clear the latches while
        the access starts.
      - serious
-     - A blanking window after each rising edge, and a SLEEP setup and hold
-       window in the datasheet.
-     - Now: the wake testbench enters sleep at both ends of the window
-       (1.5 ns before and 0.1 ns after the edge). The datasheet states the
-       window, and the model flags SLEEP rising inside it.
+     - First a blanking window after each rising edge and a SLEEP window in
+       the datasheet. Since D5, SLEEP is sampled at the falling edge and may
+       change at any time.
+     - Now: the sleep_phase testbench and the wake testbench's entry
+       0.18 ns before a write's edge (see D5).
    * - S3
      - Setup and hold times at the inputs were assumed and never simulated.
      - serious
@@ -335,3 +335,127 @@ Three things keep the row out of reach with this architecture:
 The next steps are a wordline that falls from SAE in one stage, column
 select logic shared in the control block instead of repeated in each slice,
 and a slice drawn at its 12.8 um pitch.
+
+Review of the drawn slice, model and self-test
+----------------------------------------------
+
+The whole macro met 22 of the 23 rows with the slice extracted, but the
+review of that state found faults at the mode changes, in the read energy
+and in CI's cost. D3, D4, D5, D9 and the second part of D8 are fixed here,
+and D7 in part. D1, D2, D6 and the first part of D8 belong to the
+low-energy periphery and the slice drawn at its pitch, and stay open in
+signoff/pending with the rest of D7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - Read energy 7.28 pJ extracted and 5.34 pJ on the schematic against
+       2.0 pJ. Repairs inside the present periphery reach about 4.5 pJ.
+     - blocking
+     - Open: a low-energy periphery against the bottom-up budget (shared
+       column select, wordline ending at SAE, amplifier swing limited,
+       clocked latch, control outputs at their loads).
+     - read_energy row, pending.
+   * - D2
+     - The energy testbench subtracts the half-selected cells' charge from
+       the window before SAE only, so one line read below zero.
+     - serious
+     - Open, with D1.
+     - energy testbench, pending.
+   * - D3
+     - Power-up was undefined. A write that the operating point left in
+       flight ran before the first edge at tt and 105 C, and HOLD could not
+       stop it because its set waits on IDLE.
+     - serious
+     - A power-on reset on VDD (a long PMOS charging a MOS capacitor) holds
+       the HOLD latch set while VDD comes up, whatever IDLE and SLEEP do, so
+       HOLD clears the control block. HOLD then falls by the normal release.
+       The two active replica cells are tied to read as a stored 0, because
+       as free cells they powered up balanced in a fast ramp. Every
+       whole-macro testbench presets the control block's latches to idle,
+       since an operating point at full VDD is no power-up.
+     - power_up_fast and power_up_slow testbenches (VDD from 0 V in 20 ns
+       with the clock running and CE and WE high, and in 1 us with the
+       clock stopped) at tt, ss_cold and ff_hot: rows power_up_idle_*,
+       power_up_reads_* and power_up_quiet_*. In the CI run of 2f9670a the periphery
+       was idle 14.7 to 32.1 ns after VDD passed 1.62 V with the fast ramp and
+       before it with the slow one, every read after the first writes was
+       right and no wordline or WLEN rose early. The read testbench at tt,
+       1.8 V and 105 C, which failed its first read, passes (2.40 ns,
+       signoff sim before that commit).
+   * - D4
+     - Wake was not judged at ss and 105 C, where the fixed long-channel
+       delays are slowest, and read 28.7 ns at ss_cold against 30 ns.
+     - serious
+     - HOLD's release is taken from a VDDP level detector on VDD, which
+       also starts the strong header stage. The low-time detector runs in
+       every low phase, in parallel with the VDDP ramp. The VDDP discharge
+       device is stronger, so VDDP settles within 33 ns.
+     - wake_time and wake_time_slow_hot rows with retention at every
+       corner. CI run of 2f9670a: 22.8 to 24.8 ns at the
+       five corners (ss_cold worst) and 24.6 ns at ss and 105 C, all 256
+       bits retained, VDDP settled within 32.5 ns.
+   * - D5
+     - SLEEP had a forbidden window of 1.5 ns before to 0.1 ns after a
+       rising edge, where the HOLD latch went metastable.
+     - serious
+     - SLEEP passes a latch open while CLK is high, and HOLD's set acts only
+       with CLK low, so SLEEP is sampled at the falling edge. Once the clock
+       is detected stopped the latch is held open and sleep is entered at
+       once.
+     - sleep_phase testbench (power switch and control block, SLEEP rising
+       and falling at twelve phases around an edge, reads and writes, 24
+       cases) at tt, ss_cold and ff_hot, row sleep_phase. The wake
+       testbench enters its second sleep 0.18 ns before a write's edge and
+       accepts either word, checked by retention. 24 of 24 at each corner in the CI run of 2f9670a.
+   * - D6
+     - The slice is drawn 25.6 um wide by a general placer and router.
+     - serious
+     - Open: the bitcell drawn, then the slice at its pitch by a short
+       script of tiles.
+     - slice_width, pending.
+   * - D7
+     - CI used 363 core-minutes on a clean clone, over three hours on two
+       cores.
+     - serious
+     - The sense testbench takes fewer passes a sample, the model testbench
+       runs its block decks and one whole-macro read, the wake testbench
+       sleeps 50 ns and reads four times after each wake, the replica fault
+       sits on the one-corner read row, and the decks save only what they
+       check.
+     - CI on a clean clone under ``time``: 281 core-minutes for 2f9670a (2,760 s on
+       8 cores), down from 363 but over the 200 of the budget, so this stays
+       open. The sense testbench (67), march (60), wake (49, of which 20 at
+       fs_cold, where the operating point still falls back to gmin stepping)
+       and read (33) are the largest shares, with each testbench's
+       share in the README.
+   * - D8
+     - The slice's own testbench reads a 1 as 0 at ss_cold. The duty-cycle
+       part of the read testbench printed reads that did not switch Q as
+       accesses of 0.000 ns.
+     - serious
+     - The first part is open with the output latch of the low-energy
+       periphery. Every read of the read testbench now reads a word that
+       differs from the one before it, except the repeated share read, and
+       a read whose Q does not switch is an error, never an access.
+     - read testbench (read_access rows); slice_checks, pending.
+   * - D9
+     - The standby figure of 2.0 uA at tt came from a 1.2 ns window while
+       the data lines still drained.
+     - serious
+     - Standby is measured from a settled transient: the power_up_slow
+       testbench at tt, ss_cold and ff_hot and the leak testbench at ff_hot
+       print it with the clock stopped and running with CE low, and the
+       model takes its parameter from a settled block run. The read mux's
+       leakage is weighed in the low-energy periphery.
+     - Standby in the CI run of 2f9670a: 0.064 uA at
+       tt and 24.9 uA at ff_hot with the clock stopped, 19.9 and 50.7 uA with
+       it running and CE low. The model's standby parameter reads 0.052 uA
+       at tt. The datasheet states both.

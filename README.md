@@ -46,10 +46,9 @@ reading sizes and connections from the slice's netlists. It is 25.6 x
 Results
 -------
 
-Figures are from the CI run of commit fdb25bd (`.ci/run` on a clean clone
-with an empty HOME, 2026-12-24, exit 0 after 5,521 s, SIGNOFF OPEN for both
-configurations) unless the run column says otherwise. Every figure of the
-earlier rows equals that of the CI run of eb4a0d9. The worst corner is
+Figures are from the CI run of commit 2f9670a (`.ci/run` on a clean clone
+with an empty HOME, 2026-12-25, exit 0 after 2,760 s, SIGNOFF OPEN for both
+configurations) unless the run column says otherwise. The worst corner is
 named. Every whole-macro testbench simulates the four slices as extracted
 from the drawn slice (capacitance only, 614 fF of wiring a slice); the
 control block, row decoder, array and power switch are schematics, so
@@ -58,59 +57,75 @@ the read path from the slice's schematic sub-blocks.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| function_tt | 1152 checks at tt | 1152 | fdb25bd, extracted slice | met |
-| function | 1152 checks at every corner | 1152 at all five corners | fdb25bd, extracted slice | met |
-| read_access | 4.0 ns or less | 3.77 ns, ss_cold | fdb25bd, extracted slice | met |
-| read_access_slow_hot | 4.0 ns or less at ss, 105 C | 3.61 ns | fdb25bd, extracted slice | met |
-| read_access_stretch | 3.0 ns or less | 3.77 ns, ss_cold | fdb25bd, extracted slice | missed (stretch) |
-| write_margin | 0 ns or more | 0.24 ns, ff_hot | fdb25bd, extracted slice | met |
-| read_snm | 120 mV or more, mean - 3 sigma of 30 | 299 mV, sf_hot | fdb25bd | met |
-| read_energy | 2.0 pJ or less at tt | 7.28 pJ | fdb25bd, extracted slice | unmet, pending |
-| wake_time | 30 ns or less | 28.7 ns, ss_cold | fdb25bd, extracted slice | met |
-| wake_retention | 256 bits | 256 at all five corners | fdb25bd, extracted slice | met |
-| retention_leakage | 3.0 uA or less at ff_hot | 0.091 uA (clock running) | fdb25bd, extracted slice | met |
-| retention_leakage_stretch | 1.0 uA or less at ff_hot | 0.091 uA | fdb25bd, extracted slice | met (stretch) |
-| sense_margin | 0 uA or more, 3 sigma of 30 | 2.41 uA, sf_hot | fdb25bd, extracted slice | met |
-| sense_margin_slow_hot | 0 uA or more at ss, 105 C | 1.69 uA | fdb25bd, extracted slice | met |
-| conveyor_loop_gain | below 1, 3 sigma of 30 | 0.565, ff_hot | fdb25bd, schematic sub-blocks | met |
-| cosim_march | 48 operations at tt | 48 | fdb25bd, controller RTL on the macro with the extracted slice | met |
-| model_access | 15 % or less at tt | 3.5 % (model 2.32 ns, transistors 2.41 ns) | fdb25bd, model against the extracted slice | met |
-| bist_bench | 0 failures | 0 of 36 cases | fdb25bd, controller around the model | met |
-| bist_reset | 0 unknown outputs | 0 | fdb25bd, Icarus | met |
-| flow_routed | 0 violations | 0 | fdb25bd, OpenROAD | met |
-| flow_setup_slow, flow_hold_slow | 0 ns or more | 0.247 and 0.178 ns | fdb25bd, OpenROAD, ss 1.60 V -40 C | met |
-| flow_setup_fast, flow_hold_fast | 0 ns or more | 1.422 and 0.118 ns | fdb25bd, OpenROAD, ff 1.95 V -40 C | met |
-| flow_derate | 5 % or more | 5 % | fdb25bd, OpenROAD | met |
+| function_tt | 1152 checks at tt | 1152 | 2f9670a, extracted slice | met |
+| function | 1152 checks at every corner | 1152 at all five corners | 2f9670a, extracted slice | met |
+| read_access | 4.0 ns or less | 3.85 ns, ss_cold | 2f9670a, extracted slice | met |
+| read_access_slow_hot | 4.0 ns or less at ss, 105 C | 3.62 ns | 2f9670a, extracted slice | met |
+| read_access_stretch | 3.0 ns or less | 3.85 ns, ss_cold | 2f9670a, extracted slice | missed (stretch) |
+| write_margin | 0 ns or more | 0.23 ns, ff_hot | 2f9670a, extracted slice | met |
+| read_snm | 120 mV or more, mean - 3 sigma of 30 | 299 mV, sf_hot | 2f9670a | met |
+| read_energy | 2.0 pJ or less at tt | 7.43 pJ | 2f9670a, extracted slice | unmet, pending |
+| wake_time | 30 ns or less | 24.8 ns, ss_cold | 2f9670a, extracted slice | met |
+| wake_retention | 256 bits | 256 at all five corners | 2f9670a, extracted slice | met |
+| wake_time_slow_hot | 30 ns or less at ss, 105 C | 24.6 ns | 2f9670a, extracted slice | met |
+| wake_retention_slow_hot | 256 bits at ss, 105 C | 256 | 2f9670a, extracted slice | met |
+| retention_leakage | 3.0 uA or less at ff_hot | 0.096 uA (clock running) | 2f9670a, extracted slice | met |
+| retention_leakage_stretch | 1.0 uA or less at ff_hot | 0.096 uA | 2f9670a, extracted slice | met (stretch) |
+| sense_margin | 0 uA or more, 3 sigma of 30 | 2.56 uA, sf_hot | 2f9670a, extracted slice | met |
+| sense_margin_slow_hot | 0 uA or more at ss, 105 C | 1.86 uA | 2f9670a, extracted slice | met |
+| conveyor_loop_gain | below 1, 3 sigma of 30 | 0.565, ff_hot | 2f9670a, schematic sub-blocks | met |
+| cosim_march | 48 operations at tt | 48 | 2f9670a, controller RTL on the macro with the extracted slice | met |
+| model_access | 15 % or less at tt | 4.1 % (model 2.32 ns, transistors 2.42 ns) | 2f9670a, model against the extracted slice | met |
+| bist_bench | 0 failures | 0 of 36 cases | 2f9670a, controller around the model | met |
+| bist_reset | 0 unknown outputs | 0 | 2f9670a, Icarus | met |
+| flow_routed | 0 violations | 0 | 2f9670a, OpenROAD | met |
+| flow_setup_slow, flow_hold_slow | 0 ns or more | 0.247 and 0.178 ns | 2f9670a, OpenROAD, ss 1.60 V -40 C | met |
+| flow_setup_fast, flow_hold_fast | 0 ns or more | 1.422 and 0.118 ns | 2f9670a, OpenROAD, ff 1.95 V -40 C | met |
+| flow_derate | 5 % or more | 5 % | 2f9670a, OpenROAD | met |
+
+The project adds its own rows for power-up and SLEEP, at tt, ss_cold and
+ff_hot, all met in the same run:
+
+| row | limit | figure |
+|---|---|---|
+| power_up_idle_fast, power_up_idle_slow | periphery idle 40 ns or less after VDD passes 1.62 V | 14.7 to 32.1 ns (ss_cold) with a 20 ns ramp, idle before 1.62 V with a 1 us ramp |
+| power_up_reads_fast, power_up_reads_slow | 12 Q bits right after the first writes | 12 at every corner |
+| power_up_quiet_fast, power_up_quiet_slow | no WLEN or wordline raised before the first accepted edge | 0 at every corner |
+| sleep_phase | 24 cases of SLEEP rising or falling around an edge, each access whole or not started | 24 at every corner |
 
 The drawn slice has its own configuration, signoff/bit_slice.toml. In the
-same CI run it passed DRC in Magic's and KLayout's decks, LVS (166 devices)
-and pex, and LVS caught the planted layout fault. Its own testbench row
-slice_checks passed 6 of 6 at tt and ff_hot and 5 of 6 at ss_cold, where a
-read of 1 returns 0. That row is pending with its cause.
+same CI run it passed DRC in Magic's and KLayout's decks, LVS and pex, and
+LVS caught the planted layout fault. Its own testbench row slice_checks
+passed 6 of 6 at tt and ff_hot and 5 of 6 at ss_cold, where a read of 1
+returns 0. That row is pending with its cause.
 
 The planted faults are caught in the same run: the long triode loads fail
 conveyor_loop_gain, the replica bitline drawn ten times too heavy fails
-read_access (and moves the model's replica stage with it), the controller
-that compares at the read's own edge fails bist_bench, and the
-diode-connected conveyor fails the slice's LVS.
+read_access_slow_hot (4.74 ns, and it moves the model's replica stage with
+it), the controller that compares at the read's own edge fails bist_bench,
+and the diode-connected conveyor fails the slice's LVS.
 
 Other figures of the same run:
 
-- The leak testbench sleeps 1 us with the clock stopped (0.021 uA) and
-  then with it running at 100 MHz (0.091 uA), and judges the worse.
+- The leak testbench sleeps with the clock stopped (0.022 uA) and then with
+  it running at 100 MHz (0.096 uA), and judges the worse. Before the sleep
+  it prints standby at ff_hot, 24.9 uA with the clock stopped and 50.7 uA
+  with it running and CE low. The power_up_slow testbench prints standby
+  at tt (0.064 and 19.9 uA) and ss_cold (0.016 and 14.5 uA).
 - The read testbench prints the lowest unselected bitline, 1.42 V at
-  ss_cold and 1.46 to 1.81 V elsewhere, so the half-selected columns stay
+  ss_cold and 1.47 to 1.81 V elsewhere, so the half-selected columns stay
   precharged. It also prints the share of the cell's current difference
-  that reaches the amplifier at SAE, 7.5 % at tt and 2.4 to 16 % over the
+  that reaches the amplifier at SAE, 7.4 % at tt and 1.8 to 13.7 % over the
   corners, against at least one half. That figure is unmet and pending.
-- The energy testbench splits the 7.28 pJ into the budget lines: control
-  1.83, row decoder 0.49, half-selected columns 0.94, selected columns to
-  SAE 0.15, slices after SAE 3.77 and power switch 0.11 pJ, against 0.45,
-  0.50, 0.30, 0.15, 0.20 and 0 pJ. A half-selected cell draws 43.8 fC a read
-  against 14 fC. The design review's section Read energy gives the three
-  attempts.
+- The energy testbench splits the 7.43 pJ into the budget lines: control
+  1.84, row decoder 0.49, half-selected columns 0.92, selected columns to
+  SAE 0.14, slices after SAE 3.77 and power switch 0.26 pJ, against 0.45,
+  0.50, 0.30, 0.15, 0.20 and 0 pJ. The power switch's line rose from
+  0.11 pJ because its low-time detector now runs in every low phase. A
+  half-selected cell draws 42.9 fC a read against 14 fC. The design
+  review's section Read energy gives the three attempts.
 - The wake testbench prints how long VDDP takes to fall below 5 % of VDD in
-  sleep, 57 to 84 ns, well inside its 200 ns sleeps.
+  sleep, 19 to 32 ns (ss at 105 C), inside its 50 ns sleeps.
 
 Running it
 ----------
@@ -121,7 +136,7 @@ Set up the Python environment and run the measurement tests:
     make test
 
 Build the slice's layout, then run the whole sign-off, which simulates
-every testbench at the corners of its rows (about 90 minutes on 8 cores):
+every testbench at the corners of its rows (about 45 minutes on 8 cores):
 
     make layout
     make signoff
@@ -132,6 +147,11 @@ around the model and its reset test in Icarus. The flow's own `make lvs`
 fails as installed, so the controller's layout gets no LVS. `make plots
 LABEL="CI run of ..."` draws the datasheet's plots from a finished sign-off
 run in build/signoff/volrin.
+
+`make model-compare` runs the model testbench at tt with the whole-macro
+energy, leak and wake testbenches beside its read (about 35 minutes, outside
+CI), and prints the model's figures against the transistors' in
+build/model_compare.
 
 `make sim-tt BENCH=read` runs one testbench at the typical corner while
 designing, and `signoff run signoff/bit_slice.toml` checks the drawn slice in
@@ -151,31 +171,37 @@ which CI prints.
 Run times
 ---------
 
-Wall time of each testbench run in the CI run of eb4a0d9, with all runs
-sharing 8 cores, and of the four new testbenches in the CI run of fdb25bd
-(from their run folders' file times). The whole of `.ci/run` took 2,415 s
-for eb4a0d9 and 5,521 s for fdb25bd. signoff starts the runs in the order
-of the rows in the locked limits, so the model and co-simulation runs, whose
-rows come last, started only after the sense runs, about 47 minutes in, and
-the three faults took 817 s after them. Each whole-macro ngspice run
-held about 2.5 GB (seen with ps during runs on this machine), so eight at
-once need about 20 GB of the machine's 23 GB.
+`time bash .ci/run` on the clean clone of 2f9670a took 2,760 s of wall time
+on 8 cores and used 281 core-minutes (user 274.7, system 6.4). That is over
+the budget of 200 core-minutes, which a 2-core machine needs to end inside
+120 minutes, so CI's cost stays open (the clone of 1442bf4 used 363). The
+table gives each testbench's core-minutes in that run, summed over its runs
+from their run folders' file times (each ngspice run is one thread). Each
+whole-macro ngspice run holds about 2.5 GB, so eight at once need about
+20 GB of the machine's 23 GB. A first attempt at this CI run was stopped
+and started again, because two more runs beside it ran the machine out of
+memory and the kernel ended one of CI's march runs.
 
-| testbench | simulated | runs | seconds per run |
-|---|---|---|---|
-| march | 671 ns | 5 | 663 to 814 (fs_cold) |
-| wake | 891 ns | 5 | 500 to 624 (tt) |
-| read | 181 ns | 6 | 182 to 293 (tt) |
-| write | 111 ns | 5 | 136 to 209 (tt) |
-| energy | 81 ns | 1 | 108 |
-| leak | 1.32 us | 1 | 133 |
-| sense | 6 passes of 9.7 ns | 6 x 30 samples | 34 to 76 (9,179 in all) |
-| conveyor | DC | 5 x 30 samples | 1 to 2 |
-| snm | DC | 5 x 30 samples | 50 for all 150 |
-| model | block decks, then read, energy, leak and wake of the whole macro | 1 (tt) | 1,820 |
-| cosim | 600 ns with the controller in Icarus | 1 (tt) | 1,231 |
-| flow | OpenROAD flow and timing at two corners | 1 | 135 |
-| bist | Icarus, 36 cases and the reset test | 1 | under 60 |
+| testbench | simulated | runs | seconds per run | core-minutes |
+|---|---|---|---|---|
+| sense | 2 passes of at most 9.7 ns | 6 x 30 samples | 15 to 34 | 67.2 |
+| march | 671 ns | 5 | 640 to 884 (fs_cold) | 59.9 |
+| wake | 381 ns, three 50 ns sleeps | 6 | 283 to 1,217 (fs_cold) | 48.5 |
+| read | 181 ns | 6 | 191 to 715 (fs_cold) | 32.7 |
+| write | 111 ns | 5 | 141 to 225 | 14.5 |
+| cosim | 600 ns with the controller in Icarus | 1 (tt) | 859 | 14.3 |
+| power_up_slow, power_up_fast | 2.16 us, 116 ns | 3 + 3 | 159 to 170, 96 to 99 | 13.1 |
+| model | block decks and the whole-macro read | 1 (tt) | 449 | 7.5 |
+| faults | conveyor, read at ss 105 C, controller | 150 + 1 + 1 | | 6.0 |
+| conveyor, snm | DC | 2 x 150 | 1 to 2 | 5.3 |
+| sleep_phase | 24 passes of the power switch and control block | 3 | 77 to 78 | 3.9 |
+| leak, energy | 1.6 us, 81 ns | 1 + 1 | 202, 111 | 5.2 |
+| flow, bist, bit slice, tests, layout | | | | about 8 |
 
-The sleeps of the wake testbench were cut from 1 us to 200 ns, which took its
-runs from 1,242 to 1,398 s down to 500 to 624 s.
+The fs_cold runs of read and wake took two to four times as long as at the
+other corners, because their operating point fell back to gmin stepping
+there. The decks steer the latches of the control block and the power
+switch to idle by nodesets, which removed the gmin stepping at tt and cut
+an energy run from 193 to 111 s. Beyond that, the sense testbench (two
+transient passes a sample, each about 10 s) and the march are the largest
+shares left.
