@@ -274,7 +274,12 @@ Whole-macro testbenches
   control block's latches forced by ``.ic``, ngspice's operating point fell
   back to gmin stepping, which took about 80 s of a 190 s energy run. The
   decks now steer the latches of both blocks to idle by ``.nodeset``, and
-  the same run takes 111 s with the same read energy.
+  the same run takes 111 s with the same read energy. At fs_cold the read
+  and wake testbenches still fall back to gmin stepping (715 and 1,217 s in
+  the CI run of 2f9670a, against about 200 and 300 s elsewhere). An
+  operating point of the same read deck at fs_cold without the transient's
+  ``.ic`` converged in 21 s, so the cells' initial conditions are the next
+  place to look. This stays open with CI's cost.
 - **Standby taken before it had settled.** The model's standby current
   came from a 1.2 ns window while the data lines still drained, 2.0 uA at
   tt. In a settled run the slice's standby read 0.02 uA after 200 ns only
