@@ -82,62 +82,106 @@ Timing
 | input hold after rising CLK | 0.5 ns | as above |
 | minimum CLK high | 2.0 ns | read and write testbenches, 20 % duty cycles |
 | minimum CLK low | 5.0 ns | the shortest low phase that the testbenches drive |
-| SLEEP rising, forbidden window | 1.5 ns before to 0.1 ns after a rising CLK edge | wake testbench enters sleep at both ends of the window |
+| SLEEP rising or falling | at any time, sampled at the falling CLK edge | sleep_phase testbench, 24 cases around a rising edge |
+| clock restart after a wake with the clock stopped | 21 ns or more after SLEEP falls | wake testbench, third sleep |
+| longest CLK low phase of a running clock | 8 ns | power_switch block testbench, low-time detector at ff_hot |
 
 Read access from the rising CLK edge to Q at 50 %, extracted, CI run of
-fdb25bd:
+2f9670a:
 
 | corner | process | VDD | temperature | access |
 |---|---|---|---|---|
-| tt | tt | 1.80 V | 27 C | 2.41 ns |
-| ss_cold | ss | 1.62 V | -40 C | 3.77 ns |
-| ss, hot | ss | 1.62 V | 105 C | 3.61 ns |
+| tt | tt | 1.80 V | 27 C | 2.42 ns |
+| ss_cold | ss | 1.62 V | -40 C | 3.85 ns |
+| ss, hot | ss | 1.62 V | 105 C | 3.62 ns |
 | ff_hot | ff | 1.98 V | 105 C | 1.81 ns |
-| fs_cold | fs | 1.62 V | -40 C | 2.99 ns |
+| fs_cold | fs | 1.62 V | -40 C | 2.98 ns |
 | sf_hot | sf | 1.62 V | 105 C | 3.04 ns |
 
-The limit is 4.0 ns at every corner. Outside the locked corners, a read
-testbench run at tt and 105 C fails its first read, because a write fires
-before the first clock edge after power-up and overwrites a preset cell.
-Cell contents after power-up are undefined, so every word must be written
-before it is read. No power-on clear is built. The stretch goal of 3.0 ns is missed at
-ss_cold and ss, hot.
+The limit is 4.0 ns at every corner. The stretch goal of 3.0 ns is missed
+at ss_cold and ss, hot.
 
 ![read access by corner](access_corners.png)
 
 Sleep
 -----
 
-SLEEP may rise at any time outside its forbidden window around the rising
-CLK edge. An access that began before SLEEP rose runs to its end, and no new
-access is taken. While asleep, the header is off, the periphery rail VDDP
-falls to VSS, the wordlines are clamped low, Q is held low and the clock is
-gated at the power switch's input. The array keeps all 256 bits on VDD.
+SLEEP may rise or fall at any time. The power switch samples it at the
+falling CLK edge, so an access taken at a rising edge runs whole when SLEEP
+was still low at the falling edge before it, and is not started when SLEEP
+was high there. HOLD then rises in the low phase once the access has ended.
+With the clock stopped, sleep is entered at once. While asleep, the header
+is off, the periphery rail VDDP falls to VSS, the wordlines are clamped low,
+Q is held low and the clock is gated at the power switch's input. The array
+keeps all 256 bits on VDD.
 
-After SLEEP falls, the header turns on and the first access is taken at the
-rising edge after an internal release. The wake time, from SLEEP falling to
-the first correct read at the worst clock phase, is 28.7 ns at ss_cold
-(26.8 to 28.0 ns at the other corners), extracted, CI run of fdb25bd, against
-30 ns. All 256 bits were retained at every corner.
+After SLEEP falls, the header turns on, weak stage first. A detector on VDD
+sees VDDP reach its level, turns on the strong stage and lets HOLD fall at
+the next falling CLK edge. The first access is taken at the rising edge
+after that. With the clock stopped, HOLD falls once VDDP is ready and the
+low-time detector has seen no edge for 9.5 to 17 ns, and the clock must then
+restart 21 ns or more after SLEEP falls, so that its first edge does not meet
+the release. A low phase longer than 8 ns counts as a stopped clock.
+
+The wake time, from SLEEP falling to the first correct read at the worst of
+the bench's three wake cases, is given below with the run that made it. All
+256 bits were retained at every corner.
+
+| corner | wake, worst of the three cases | VDDP below 5 % after SLEEP rises |
+|---|---|---|
+| tt | 23.4 ns | 20.1 ns |
+| ss_cold | 24.8 ns | 23.9 ns |
+| ss, 105 C | 24.6 ns | 32.5 ns |
+| ff_hot | 22.8 ns | 19.1 ns |
+| fs_cold | 24.0 ns | 21.2 ns |
+| sf_hot | 24.0 ns | 28.2 ns |
+
+The worst case is the clock stopped through the wake and restarted 21 ns
+after SLEEP falls. With the clock running the wake took 10.8 to 17.8 ns.
+Extracted, wake testbench in the CI run of 2f9670a, limit 30 ns.
+
+Power-up
+--------
+
+A power-on reset on VDD holds HOLD high while VDD comes up, so the control
+block is cleared whatever state it powers up in, and HOLD then falls by the
+normal release. The periphery is idle (HOLD low, IDLE high) within 40 ns
+after VDD passes 1.62 V, and the first write and the reads after it are
+right. The power-up testbenches show this for VDD ramped from 0 V in 20 ns
+with the clock running and CE and WE high, and in 1 us with the clock
+stopped, at tt, ss_cold and ff_hot.
+
+| corner | idle after VDD passes 1.62 V, 20 ns ramp | 1 us ramp |
+|---|---|---|
+| tt | 23.3 ns | idle before 1.62 V |
+| ss_cold | 32.1 ns | idle before 1.62 V |
+| ff_hot | 14.7 ns | idle before 1.62 V |
+
+Extracted, power_up_fast and power_up_slow testbenches in the CI run of
+2f9670a. Every write and read after the ramp was right (12 Q bits of 12).
+No wordline or WLEN was raised during the ramp. Cell contents after power-up are undefined, so every word must be
+written before it is read. A power-up after a short drop of VDD was not
+simulated. The reset capacitor empties only through the junction of its
+charger once VDD is gone, so VDD should rest at 0 V before a new power-up.
 
 Power
 -----
 
-| mode | condition | figure at tt (1.8 V, 27 C) | figure at ff_hot | source |
-|---|---|---|---|---|
-| active, read | one read each 10 ns cycle | 7.28 pJ a read | | extracted, CI run of fdb25bd (limit 2.0 pJ, unmet) |
-| active, read | | 6.77 pJ a read | | model, model testbench in the CI run of fdb25bd |
-| active, write | one write each 10 ns cycle | 6.62 pJ a write | | model, model testbench |
-| standby, clock running | SLEEP low, CE low, CLK at 100 MHz | 0.36 pJ a cycle | | model, model testbench |
-| standby, clock stopped | SLEEP low, CLK low | 2.0 uA | | model, model testbench |
-| sleep, clock stopped | SLEEP high, CLK low | | 0.021 uA | extracted, CI run of fdb25bd |
-| sleep, clock running | SLEEP high, CLK at 100 MHz | | 0.091 uA | extracted, CI run of fdb25bd (limit 3.0 uA) |
-| sleep, worse of the two | | 0.065 uA | | extracted, model testbench |
-| sleep, worse of the two | | 0.028 uA | | model, model testbench |
+| mode | condition | tt (1.8 V, 27 C) | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| active, read | one read each 10 ns cycle | 7.43 pJ a read | | | extracted, energy testbench (limit 2.0 pJ, unmet) |
+| standby, clock stopped | SLEEP low, CLK low | 0.064 uA | 0.016 uA | 25.1 uA | extracted, power_up_slow testbench, settled |
+| standby, clock running | SLEEP low, CE low, CLK at 100 MHz | 19.9 uA | 14.5 uA | 51.0 uA | extracted, power_up_slow testbench |
+| sleep, clock stopped | SLEEP high, CLK low | | | 0.022 uA | extracted, leak testbench |
+| sleep, clock running | SLEEP high, CLK at 100 MHz | | | 0.096 uA | extracted, leak testbench (limit 3.0 uA) |
 
-The model's read energy is the sum of its blocks' charges in their own
-testbenches and reads about 7 % below the whole macro's. Its sleep current,
-a sum of block currents, reads about half of the whole macro's.
+Figures are from the CI run of 2f9670a. Standby at ff_hot is mostly
+leakage of the slices' off read-mux PMOS from the precharged bitlines into
+the data lines (a DC run of one slice in standby gave 4.5 uA there). With
+the clock running, the power switch's low-time detector adds about 8 uA at
+tt (11.5 uA with the earlier switch, in a power_up_slow run before it was
+replaced). The model takes its standby current from settled block runs,
+0.052 uA at tt in the same CI run.
 
 Read energy by block at tt, extracted, against the budget of each line:
 
@@ -149,26 +193,32 @@ Model
 model/volrin_model.sv is a real-number SystemVerilog model of the macro for
 system simulation. It holds the 64 x 4 array, drives Q an access time after
 a read's edge (X from SAE until then), sets Q and the written word to X on a
-violated setup or hold, ignores accesses and holds Q low in sleep and until
-the wake sequence has run, flags SLEEP rising inside its window, and adds
-up the energy of every access and the standby or sleep current by mode in
-`energy_pj`. The access time is the sum of four stages, each measured in a
-block testbench at the corner: clock and input latches, decode and
-wordline, replica column to SAE, and amplifier and output latch to Q. Its
-parameters are read from a file named by `+volrin_params=FILE` and default
-to the typical corner.
+violated setup or hold, samples SLEEP at the falling CLK edge as the power
+switch does, ignores accesses and holds Q low in sleep and until the wake
+sequence has run, and adds up the energy of every access and the standby or
+sleep current by mode in `energy_pj`. The access time is the sum of four
+stages, each measured in a block testbench at the corner: clock and input
+latches, decode and wordline, replica column to SAE, and amplifier and
+output latch to Q. Its parameters are read from a file named by
+`+volrin_params=FILE` and default to the typical corner.
+
+In the CI run of 2f9670a the model's read access at tt was 2.319 ns
+against 2.417 ns for the extracted transistors (4.1 %, limit 15 %). CI runs
+the block testbenches and the whole-macro read only. `make model-compare`
+adds the whole-macro energy, leak and wake testbenches and compares the
+model with them. Run at tt on the circuit of 2f9670a, outside CI, it gave:
 
 | figure at tt | model | transistors, extracted |
 |---|---|---|
-| read access | 2.32 ns | 2.41 ns |
-| read energy | 6.77 pJ | 7.28 pJ |
-| wake time | 27.3 ns | 27.4 ns |
+| read access | 2.32 ns | 2.42 ns |
+| read energy | 6.77 pJ | 7.43 pJ |
+| wake time | 23.3 ns | 23.4 ns |
+| sleep current, worse of clock stopped and running | 0.0067 uA | 0.069 uA |
 
-The model testbench made these figures at tt in the CI run of fdb25bd,
-and every model figure of the power table comes from the same run. It
-simulates the blocks, writes the parameters, runs the model in Icarus on the read
-testbench's sequence and runs the whole-macro read, energy, leak and wake
-testbenches beside it.
+The model's read energy is the sum of its blocks' charges in their own
+testbenches and reads about 9 % below the whole macro's. Its sleep current,
+a sum of block currents with the clock stopped, is a tenth of the whole
+macro's worse sleep current, which is the one with the clock running.
 
 Self-test
 ---------
@@ -179,7 +229,7 @@ TEST is synchronised by two flops and must be seen low before it counts as
 rising, so a TEST held high through reset starts nothing. While BUSY is high
 the controller drives the macro's inputs, holds MEM_SLEEP low and waits four
 cycles before the first write, so a test started from sleep covers the wake
-time with one cycle to spare at 28.7 ns. It changes the macro's inputs on
+time (at most 24.8 ns) with more than a cycle to spare. It changes the macro's inputs on
 the falling CLK edge, half a period from the macro's setup and hold window,
 and compares each read at the rising edge after the one that took it.
 
@@ -200,7 +250,7 @@ The first two march elements over 16 words (48 operations) also ran with the
 controller's RTL in Icarus driving the transistor macro, extracted slice, at
 tt through ngspice's d_cosim. Every operation passed, FAIL stayed low, and
 every read split its amplifiers by at least 0.94 V the right way (CI run of
-fdb25bd).
+2f9670a).
 
 The controller was hardened through the stock OpenROAD flow at 10 ns with
 the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries and a 5 %
