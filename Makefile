@@ -25,7 +25,7 @@ sim-tt: setup
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/volrin.toml $(BENCH) --corner tt
 
 # The model against the whole macro's energy, leak and wake decks at tt as
-# well as its read, outside CI (about 35 minutes), in build/model_compare
+# well as its read, outside CI (about 20 minutes), in build/model_compare
 model-compare: setup
 	PATH=$(CURDIR)/$(BIN):$$PATH VOLRIN_MODEL_COMPARE=1 signoff sim signoff/volrin.toml model --corner tt --out build/model_compare
 

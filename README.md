@@ -149,7 +149,7 @@ LABEL="CI run of ..."` draws the datasheet's plots from a finished sign-off
 run in build/signoff/volrin.
 
 `make model-compare` runs the model testbench at tt with the whole-macro
-energy, leak and wake testbenches beside its read (about 35 minutes, outside
+energy, leak and wake testbenches beside its read (about 20 minutes, outside
 CI), and prints the model's figures against the transistors' in
 build/model_compare.
 
