@@ -3,7 +3,9 @@
 .include spice/bit_slice.spice
 .csparam vsup={vdd}
 .option klu
-.param iflip1=5u iflip0=10u
+* A direct operating point takes 50 to 190 iterations here and gmin stepping
+* about 110 more, so Newton gets 200 before gmin stepping starts.
+.option itl1=200
 
 * SUPPLIES
 vsup sup 0 {vdd}
@@ -12,19 +14,20 @@ rvdd sup vdd 1
 vdrv vdrv 0 {vdd}
 
 * INPUT DRIVERS
-* Two reads of column 0: row 0 (stores 1) at 1.3 ns and row 15 (stores 0) at
-* 6.8 ns. The address changes while the first access is still in flight, which
-* the closed input latches allow. HOLD is high for the first 0.3 ns because
-* the operating point can leave the control block's latches in any state.
-vclk clk_s 0 pwl(0 0 1.25n 0 1.35n {vdd} 3.75n {vdd} 3.85n 0 6.75n 0 6.85n {vdd})
+* Two reads of column 0: row 0 (stores 1) at 1.05 ns and row 15 (stores 0) at
+* 6.55 ns. The address changes while the first access is still in flight, which
+* the closed input latches allow. HOLD is high at the operating point, which
+* clears the control block's latches, and falls at once. The first edge waits
+* 1 ns for the decoder's wordline clamp to let go (0.9 ns at ss_cold).
+vclk clk_s 0 pwl(0 0 1n 0 1.1n {vdd} 3.5n {vdd} 3.6n 0 6.5n 0 6.6n {vdd})
 xbclk clk_s 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 vce ce_s 0 {vdd}
 xbce ce_s 0 0 vdrv vdrv ce sky130_fd_sc_hd__buf_2
 vwe we_s 0 0
 xbwe we_s 0 0 vdrv vdrv we sky130_fd_sc_hd__buf_2
-vhold hold_s 0 pwl(0 {vdd} 0.25n {vdd} 0.35n 0)
+vhold hold_s 0 pwl(0 {vdd} 0.1n 0)
 xbhold hold_s 0 0 vdrv vdrv hold sky130_fd_sc_hd__buf_2
-vrow row_s 0 pwl(0 0 3.75n 0 3.85n {vdd})
+vrow row_s 0 pwl(0 0 3.5n 0 3.6n {vdd})
 xba0 0 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
 xba1 0 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
 xba2 row_s 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
@@ -150,45 +153,66 @@ xr15c3 bl3 blb3 wl15 vdd 0 bitcell
 * INJECTED CURRENT
 * Drawn from S into SB against a stored 1 in the first read, and the other way
 * against a stored 0 in the second, only while the selected wordline is up,
-* which is when the cell's own current flows.
-vwin1 win1 0 pwl(0 1 6.3n 1 6.4n 0)
-binj xslice.s xslice.sb i = 0.5*(v(win1)*{iflip1}*(v(wl0) > {0.5*vdd} ? 1 : 0) - (1 - v(win1))*{iflip0}*(v(wl15) > {0.5*vdd} ? 1 : 0))
+* which is when the cell's own current flows. The two currents are the
+* voltages of vflip1 and vflip0 in uA, so that alter can set them between
+* passes without a reset.
+vwin1 win1 0 pwl(0 1 6.05n 1 6.15n 0)
+vflip1 flip1 0 5
+vflip0 flip0 0 10
+binj xslice.s xslice.sb i = 0.5e-6*(v(win1)*v(flip1)*(v(wl0) > {0.5*vdd} ? 1 : 0) - (1 - v(win1))*v(flip0)*(v(wl15) > {0.5*vdd} ? 1 : 0))
 
 * INITIAL STATE
-* a checkerboard with row 0 column 0 at 1 and row 15 column 0 at 0, and the replica's cells
-.ic v(xr0c0.q)={vdd} v(xr0c0.qb)=0 v(xr0c1.q)={vdd} v(xr0c1.qb)=0 v(xr0c2.q)=0 v(xr0c2.qb)={vdd} v(xr0c3.q)={vdd} v(xr0c3.qb)=0
-.ic v(xr1c0.q)={vdd} v(xr1c0.qb)=0 v(xr1c1.q)=0 v(xr1c1.qb)={vdd} v(xr1c2.q)={vdd} v(xr1c2.qb)=0 v(xr1c3.q)=0 v(xr1c3.qb)={vdd}
-.ic v(xr2c0.q)=0 v(xr2c0.qb)={vdd} v(xr2c1.q)={vdd} v(xr2c1.qb)=0 v(xr2c2.q)=0 v(xr2c2.qb)={vdd} v(xr2c3.q)={vdd} v(xr2c3.qb)=0
-.ic v(xr3c0.q)={vdd} v(xr3c0.qb)=0 v(xr3c1.q)=0 v(xr3c1.qb)={vdd} v(xr3c2.q)={vdd} v(xr3c2.qb)=0 v(xr3c3.q)=0 v(xr3c3.qb)={vdd}
-.ic v(xr4c0.q)=0 v(xr4c0.qb)={vdd} v(xr4c1.q)={vdd} v(xr4c1.qb)=0 v(xr4c2.q)=0 v(xr4c2.qb)={vdd} v(xr4c3.q)={vdd} v(xr4c3.qb)=0
-.ic v(xr5c0.q)={vdd} v(xr5c0.qb)=0 v(xr5c1.q)=0 v(xr5c1.qb)={vdd} v(xr5c2.q)={vdd} v(xr5c2.qb)=0 v(xr5c3.q)=0 v(xr5c3.qb)={vdd}
-.ic v(xr6c0.q)=0 v(xr6c0.qb)={vdd} v(xr6c1.q)={vdd} v(xr6c1.qb)=0 v(xr6c2.q)=0 v(xr6c2.qb)={vdd} v(xr6c3.q)={vdd} v(xr6c3.qb)=0
-.ic v(xr7c0.q)={vdd} v(xr7c0.qb)=0 v(xr7c1.q)=0 v(xr7c1.qb)={vdd} v(xr7c2.q)={vdd} v(xr7c2.qb)=0 v(xr7c3.q)=0 v(xr7c3.qb)={vdd}
-.ic v(xr8c0.q)=0 v(xr8c0.qb)={vdd} v(xr8c1.q)={vdd} v(xr8c1.qb)=0 v(xr8c2.q)=0 v(xr8c2.qb)={vdd} v(xr8c3.q)={vdd} v(xr8c3.qb)=0
-.ic v(xr9c0.q)={vdd} v(xr9c0.qb)=0 v(xr9c1.q)=0 v(xr9c1.qb)={vdd} v(xr9c2.q)={vdd} v(xr9c2.qb)=0 v(xr9c3.q)=0 v(xr9c3.qb)={vdd}
-.ic v(xr10c0.q)=0 v(xr10c0.qb)={vdd} v(xr10c1.q)={vdd} v(xr10c1.qb)=0 v(xr10c2.q)=0 v(xr10c2.qb)={vdd} v(xr10c3.q)={vdd} v(xr10c3.qb)=0
-.ic v(xr11c0.q)={vdd} v(xr11c0.qb)=0 v(xr11c1.q)=0 v(xr11c1.qb)={vdd} v(xr11c2.q)={vdd} v(xr11c2.qb)=0 v(xr11c3.q)=0 v(xr11c3.qb)={vdd}
-.ic v(xr12c0.q)=0 v(xr12c0.qb)={vdd} v(xr12c1.q)={vdd} v(xr12c1.qb)=0 v(xr12c2.q)=0 v(xr12c2.qb)={vdd} v(xr12c3.q)={vdd} v(xr12c3.qb)=0
-.ic v(xr13c0.q)={vdd} v(xr13c0.qb)=0 v(xr13c1.q)=0 v(xr13c1.qb)={vdd} v(xr13c2.q)={vdd} v(xr13c2.qb)=0 v(xr13c3.q)=0 v(xr13c3.qb)={vdd}
-.ic v(xr14c0.q)=0 v(xr14c0.qb)={vdd} v(xr14c1.q)={vdd} v(xr14c1.qb)=0 v(xr14c2.q)=0 v(xr14c2.qb)={vdd} v(xr14c3.q)={vdd} v(xr14c3.qb)=0
-.ic v(xr15c0.q)=0 v(xr15c0.qb)={vdd} v(xr15c1.q)=0 v(xr15c1.qb)={vdd} v(xr15c2.q)={vdd} v(xr15c2.qb)=0 v(xr15c3.q)=0 v(xr15c3.qb)={vdd}
+* The control block idle with HOLD high, as in the whole-macro testbenches.
+.nodeset v(xc.act)=0 v(xc.keep_n)={vdd} v(xc.start_n)={vdd} v(xc.done)=0 v(xc.doneb)={vdd}
+.nodeset v(xc.zs)={vdd} v(xc.saei)=0 v(xc.zw)={vdd} v(xc.wti)=0
+.nodeset v(xc.ce_x)=0 v(xc.cel)=0 v(xc.we_x)={vdd} v(xc.wel)=0 v(xc.welb)={vdd}
+* A checkerboard with row 0 column 0 at 1 and row 15 column 0 at 0, and the
+* replica's cells. Only the q node of each cell is set, because ngspice clears
+* the row of every .ic node by a search over all nodes, in each iteration of
+* the operating point.
+.ic v(xr0c0.q)={vdd} v(xr0c1.q)={vdd} v(xr0c2.q)=0 v(xr0c3.q)={vdd}
+.ic v(xr1c0.q)={vdd} v(xr1c1.q)=0 v(xr1c2.q)={vdd} v(xr1c3.q)=0
+.ic v(xr2c0.q)=0 v(xr2c1.q)={vdd} v(xr2c2.q)=0 v(xr2c3.q)={vdd}
+.ic v(xr3c0.q)={vdd} v(xr3c1.q)=0 v(xr3c2.q)={vdd} v(xr3c3.q)=0
+.ic v(xr4c0.q)=0 v(xr4c1.q)={vdd} v(xr4c2.q)=0 v(xr4c3.q)={vdd}
+.ic v(xr5c0.q)={vdd} v(xr5c1.q)=0 v(xr5c2.q)={vdd} v(xr5c3.q)=0
+.ic v(xr6c0.q)=0 v(xr6c1.q)={vdd} v(xr6c2.q)=0 v(xr6c3.q)={vdd}
+.ic v(xr7c0.q)={vdd} v(xr7c1.q)=0 v(xr7c2.q)={vdd} v(xr7c3.q)=0
+.ic v(xr8c0.q)=0 v(xr8c1.q)={vdd} v(xr8c2.q)=0 v(xr8c3.q)={vdd}
+.ic v(xr9c0.q)={vdd} v(xr9c1.q)=0 v(xr9c2.q)={vdd} v(xr9c3.q)=0
+.ic v(xr10c0.q)=0 v(xr10c1.q)={vdd} v(xr10c2.q)=0 v(xr10c3.q)={vdd}
+.ic v(xr11c0.q)={vdd} v(xr11c1.q)=0 v(xr11c2.q)={vdd} v(xr11c3.q)=0
+.ic v(xr12c0.q)=0 v(xr12c1.q)={vdd} v(xr12c2.q)=0 v(xr12c3.q)={vdd}
+.ic v(xr13c0.q)={vdd} v(xr13c1.q)=0 v(xr13c2.q)={vdd} v(xr13c3.q)=0
+.ic v(xr14c0.q)=0 v(xr14c1.q)={vdd} v(xr14c2.q)=0 v(xr14c3.q)={vdd}
+.ic v(xr15c0.q)=0 v(xr15c1.q)=0 v(xr15c2.q)={vdd} v(xr15c3.q)=0
 .ic v(xc.rq0)=0 v(xc.rq1)=0 v(xc.xrc2.q)=0 v(xc.xrc3.q)=0 v(xc.xrc4.q)=0 v(xc.xrc5.q)=0 v(xc.xrc6.q)=0 v(xc.xrc7.q)=0 v(xc.xrc8.q)=0 v(xc.xrc9.q)=0 v(xc.xrc10.q)=0 v(xc.xrc11.q)=0 v(xc.xrc12.q)=0 v(xc.xrc13.q)=0 v(xc.xrc14.q)=0 v(xc.xrc15.q)=0
 
 .control
 set num_threads=1
 let vh = vsup/2
 
+* The circuit is loaded a second time before the first pass. Its operating
+* points and transients then run about a quarter faster, probably because the
+* first load leaves the devices scattered among the parser's data.
+reset
+
 * FLIP SEARCH
 * The split 0.6 ns after SAE falls almost linearly with the injected current
 * (about 0.033 V/uA at tt and 0.045 V/uA at ss 105 C, curving by a few mV over
 * 20 uA), so each polarity's flip current is found by secant steps. The first
-* pass injects the deck's own parameters, near the flip currents seen across
-* the corners, and gives the cell currents at SAE. The second steps by a
-* nominal slope, and each later one by the secant through the last two
-* passes. A polarity has converged once its next step is under 1.5 uA, where
-* the split's curvature moves the secant's flip current by under 0.06 uA, so
-* the margin's resolution is 0.1 uA. Every pass reads both polarities, and
-* the later passes stop 50 ps after the second decision.
+* pass injects the starting values of vflip1 and vflip0, near the flip
+* currents seen across the corners, and gives the cell currents at SAE. The
+* second steps by a nominal slope, and each later one by the secant through
+* the last two passes. A polarity has converged once its next step is under
+* 1.5 uA, where the split's curvature moves the secant's flip current by under
+* 0.06 uA, so the margin's resolution is 0.1 uA. Every pass reads both
+* polarities and stops 50 ps after the second decision. The first pass does
+* not know that time in advance, so it pauses at the second wordline and at
+* the second SAE and then runs on to it. A pause must come after the last
+* corner of the inputs. Paused at the second clock edge, the first pass moved
+* flip0 by up to 0.3 uA, probably because ngspice resumes with other
+* breakpoints.
 let gain = 0.036/1u
 let step_limit = 1.5u
 let low_limit = -20u
@@ -201,25 +225,48 @@ let split1 = 0
 let split0 = 0
 let cell1 = 0
 let cell0 = 0
-let tstop = 9.7n
+let tstop = 9.45n
 let judged = 1
 let converged = 0
 let passes = 0
 while passes lt 5
   if passes eq 0
-    save v(sae) v(xslice.s) v(xslice.sb) @m.xr0c0.xal.msky130_fd_pr__nfet_01v8[id] @m.xr0c0.xar.msky130_fd_pr__nfet_01v8[id] @m.xr15c0.xal.msky130_fd_pr__nfet_01v8[id] @m.xr15c0.xar.msky130_fd_pr__nfet_01v8[id]
+    save v(sae) v(wl15) v(xslice.s) v(xslice.sb) @m.xr0c0.xal.msky130_fd_pr__nfet_01v8[id] @m.xr0c0.xar.msky130_fd_pr__nfet_01v8[id] @m.xr15c0.xal.msky130_fd_pr__nfet_01v8[id] @m.xr15c0.xar.msky130_fd_pr__nfet_01v8[id]
+    stop when v(wl15) > $&vh
   else
-    alterparam iflip1 = $&try1
-    alterparam iflip0 = $&try0
-    reset
-    save v(sae) v(xslice.s) v(xslice.sb)
+    * delete all in the first pass also dropped its saves
+    if passes eq 1
+      save v(sae) v(xslice.s) v(xslice.sb)
+    end
+    let flip1_set = try1*1e6
+    let flip0_set = try0*1e6
+    alter vflip1 dc = $&flip1_set
+    alter vflip0 dc = $&flip0_set
   end
   tran 10p $&tstop 0 50p
+
+  * first pass on to 50 ps after its second decision
+  if passes eq 0
+    delete all
+    if time[length(time) - 1] lt tstop
+      stop when v(sae) > $&vh
+      resume
+      delete all
+    end
+    let ts0 = -1
+    meas tran ts0 when v(sae)=$&vh rise=1 td=6.55n
+    if (ts0 gt 0) and (time[length(time) - 1] lt tstop)
+      let tend = ts0 + 0.65n
+      stop when time > $&tend
+      resume
+      delete all
+    end
+  end
   let ts1 = -1
   let ts0 = -1
-  meas tran ts1 when v(sae)=$&vh rise=1 td=1.3n
-  meas tran ts0 when v(sae)=$&vh rise=1 td=6.8n
-  if (ts1 lt 1.3n) or (ts1 gt 5.3n) or (ts0 lt 6.8n) or (ts0 gt 9n) or (ts0 gt tstop - 0.62n)
+  meas tran ts1 when v(sae)=$&vh rise=1 td=1.05n
+  meas tran ts0 when v(sae)=$&vh rise=1 td=6.55n
+  if (ts1 lt 1.05n) or (ts1 gt 5.05n) or (ts0 lt 6.55n) or (ts0 gt 8.75n) or (ts0 gt tstop - 0.62n)
     let judged = 0
     break
   end
