@@ -281,7 +281,7 @@ def deck(title, program, control, saved, extra=()):
     lines.append("")
     lines += st.input_sources(program)
     lines.append("")
-    lines += st.initial_conditions(st.initial_cells(program), *st.initial_levels(program))
+    lines += st.initial_conditions(st.initial_cells(program), st.pin_levels(program))
     lines.append("")
     lines += saves(saved)
     lines.append("")

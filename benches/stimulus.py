@@ -1,4 +1,5 @@
 """Stimulus, expected data and common deck text for the whole-macro testbenches."""
+import os
 from dataclasses import dataclass, field
 
 ROWS = 16
@@ -251,26 +252,46 @@ def header(title, supply="{vdd}"):
     ]
 
 
+# IDLE STATE
+# At time 0 the macro is awake and idle with CLK low, its input latches open on
+# the pins' levels and every other latch at rest. The operating point starts
+# from that state by nodesets. Only the latches' levels are written here, and
+# the rest follow by switching the netlists of spice/ at those inputs: a node
+# takes 1 through a conducting PMOS from a 1, and 0 through a conducting NMOS
+# from a 0. A node reached both ways, or only through a threshold drop, is
+# left to the solver.
+
+SPICE = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "spice")
+NETLISTS = ("volrin", "power_switch", "control", "row_decoder", "bitcell", "bit_slice", "column", "column_mux",
+            "conveyor", "sense_amp", "write_driver", "output_latch")
+MACRO = "xm"
 CONTROL = "xm.xcontrol"
+POWER = "xm.xpower"
+
+# VDDP and its branches are left out. Given beside the latches alone, they
+# sent the read at tt into gmin stepping, and beside the rest they took the
+# read at ss_cold 39 iterations in place of 31.
+SUPPLIES = ("VDDP", "VDDP_CONTROL", "VDDP_DECODER", "VDD_ARRAY") + \
+    tuple(f"VDDP_SLICE{bit}" for bit in range(BITS)) + tuple(f"VDD_SLICE{bit}" for bit in range(BITS))
 
 
-def control_idle(ce=0, we=0):
+def control_latches(ce=0, we=0):
     """Levels of the control block's latches with no access in flight and CLK low.
 
-    The CE and WE latches are open then, so they carry their pins' levels ce and we.
+    The CE and WE latches are open then, so they carry their pins' levels ce
+    and we. The data latches open only ahead of a write and are given the
+    pins' levels as well.
     """
-    levels = {
+    return {
         "act": 0, "keep_n": 1, "start_n": 1,  # access latch
         "done": 0, "doneb": 1,
         "zs": 1, "saei": 0,  # sense enable latch
         "zw": 1, "wti": 0,  # write timer latch
         "ce_x": 1 - ce, "cel": ce, "we_x": 1 - we, "wel": we, "welb": 1 - we,
     }
-    return [f".nodeset v({CONTROL}.{node})={'{vdd}' if level else '0'}" for node, level in levels.items()]
 
 
-POWER = "xm.xpower"
-POWER_IDLE = {
+POWER_LATCHES = {
     "power_good": 1, "por": 0,  # power-on reset over
     "hold_state": 0, "hold_clear": 1,
     "sleep_sync": 0, "sync_b": 1,
@@ -278,28 +299,148 @@ POWER_IDLE = {
     "strong_on": 1, "strong_wait": 0,  # strong header stage on
 }
 
+# The off cells of the replica column hold q high. Left free, they sat
+# balanced at 0.68 V in the operating point at tt and fell to q high within
+# 5 ns.
+REPLICA_OFF_CELLS = range(2, 16)
 
-def power_idle():
-    """Levels of the power switch's latches awake with SLEEP low."""
-    return [f".nodeset v({POWER}.{node})={'{vdd}' if level else '0'}" for node, level in POWER_IDLE.items()]
+
+def latch_levels(pins):
+    """Levels of every latch of the idle macro, by node."""
+    levels = {f"{CONTROL}.{node}": level for node, level in control_latches(pins["CE"], pins["WE"]).items()}
+    for bit in range(BITS):
+        data = pins[f"D{bit}"]
+        levels.update({f"{CONTROL}.d{bit}_x": 1 - data, f"{CONTROL}.dl{bit}": data})
+    levels.update({f"{POWER}.{node}": level for node, level in POWER_LATCHES.items()})
+    for cell in REPLICA_OFF_CELLS:
+        levels.update({f"{CONTROL}.xrc{cell}.q": 1, f"{CONTROL}.xrc{cell}.qb": 0})
+    # The output latch holds Q low. Its nodes are named as in the extracted slice.
+    for bit in range(BITS):
+        levels.update({f"{MACRO}.xslice{bit}.xlat_x": 0, f"{MACRO}.xslice{bit}.xlat_xb": 1})
+    return levels
+
+
+def read_netlists():
+    """Subcircuits of spice/ by name, each its ports and its instances (name, nodes, model)."""
+    circuits = {}
+    for name in NETLISTS:
+        lines = []
+        with open(os.path.join(SPICE, name + ".spice")) as stream:
+            for line in stream:
+                line = line.strip()
+                if line.startswith("+") and lines:
+                    lines[-1] += " " + line[1:]
+                elif line and not line.startswith("*"):
+                    lines.append(line)
+        current = None
+        for line in lines:
+            words = [word for word in line.split() if "=" not in word]
+            if words[0].lower() == ".subckt":
+                current = words[1]
+                circuits[current] = (words[2:], [])
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current and words[0][0] in "XxRr":
+                circuits[current][1].append((words[0], words[1:-1], words[-1]))
+    return circuits
+
+
+def flatten(circuits, cell, prefix, nets, devices):
+    """Append the devices of cell as (kind, node, gate, node); kind n, p or r (always on).
+
+    Inside the bit slice the names follow its extraction, xlat_x for the
+    node x of instance XLAT.
+    """
+    _, body = circuits[cell]
+    joiner = "_" if cell == "bit_slice" else "."
+
+    def net(node):
+        return nets.get(node, prefix + node.lower())
+
+    for name, nodes, model in body:
+        if name[0] in "Rr":
+            devices.append(("r", net(nodes[0]), None, net(nodes[1])))
+        elif "nfet" in model or "pfet" in model:
+            devices.append(("n" if "nfet" in model else "p", net(nodes[0]), net(nodes[1]), net(nodes[2])))
+        elif model in circuits and model != "array":
+            inner = dict(zip(circuits[model][0], [net(node) for node in nodes]))
+            flatten(circuits, model, prefix + name.lower() + joiner, inner, devices)
+
+
+def switch_levels(devices, fixed, latches, passes=200):
+    """Logic levels of the nodes that a strong path sets, with the latches where nothing drives them."""
+    levels = {**latches, **fixed}
+    for _ in range(passes):
+        pulls = {}
+        for kind, one, gate, other in devices:
+            if kind == "r":
+                carried = (0, 1)
+            elif levels.get(gate) == (1 if kind == "n" else 0):
+                carried = (0,) if kind == "n" else (1,)
+            else:
+                continue
+            for source, target in ((one, other), (other, one)):
+                if levels.get(source) in carried and target not in fixed:
+                    pulls.setdefault(target, set()).add(levels[source])
+        settled = {**latches, **fixed}
+        for node, values in pulls.items():
+            if len(values) == 1:
+                settled[node] = values.pop()
+            else:
+                settled.pop(node, None)
+        if settled == levels:
+            return levels
+        levels = settled
+    raise RuntimeError("the idle levels did not settle")
+
+
+def macro_devices():
+    circuits = read_netlists()
+    nets = dict(zip(circuits["volrin"][0], MACRO_PORTS.lower().split()))
+    devices = []
+    flatten(circuits, "volrin", MACRO + ".", nets, devices)
+    return devices
+
+
+def idle_levels(pins):
+    """Levels of the idle macro's nodes at the given pin levels, VDDP and its branches left out."""
+    fixed = {"vdd_macro": 1, "0": 0, "clk": 0, "sleep": 0, **{pin.lower(): level for pin, level in pins.items()}}
+    levels = switch_levels(macro_devices(), fixed, latch_levels(pins))
+    supplies = {f"{MACRO}.{net}".lower() for net in SUPPLIES}
+    return {node: level for node, level in levels.items() if node not in fixed and node not in supplies}
+
+
+def pin_levels(program):
+    """Every input pin but CLK and SLEEP at time 0, by name."""
+    levels = {"CE": windowed_changes(program, lambda c: int(c.ce))[0],
+              "WE": windowed_changes(program, lambda c: int(c.we))[0]}
+    for bit in range(6):
+        levels[f"A{bit}"] = windowed_changes(program, lambda c, b=bit: (c.address >> b) & 1)[0]
+    for bit in range(BITS):
+        levels[f"D{bit}"] = windowed_changes(program, lambda c, b=bit: (c.data >> b) & 1)[0]
+    return levels
 
 
 def initial_levels(program):
     """CE and WE at the pins at time 0."""
-    return (windowed_changes(program, lambda c: int(c.ce))[0],
-            windowed_changes(program, lambda c: int(c.we))[0])
+    levels = pin_levels(program)
+    return levels["CE"], levels["WE"]
 
 
-def initial_conditions(cells, ce=0, we=0):
+IDLE_PINS = {"CE": 0, "WE": 0, **{f"A{bit}": 0 for bit in range(6)}, **{f"D{bit}": 0 for bit in range(BITS)}}
+
+
+def initial_conditions(cells, pins=IDLE_PINS):
     lines = [
-        "* CONTROL BLOCK AND POWER SWITCH",
+        "* IDLE STATE",
         "* The operating point at full VDD is no power-up, and at tt and 105 C it left a write in flight",
-        "* that flipped a cell before the first edge. The latches are steered to idle by nodesets, and the",
-        "* power-up testbenches show the real ramp. Forced by .ic instead, or left free, they sent ngspice",
-        "* into gmin stepping, which took half of a short run.",
+        "* that flipped a cell before the first edge. The macro is steered to idle by nodesets, and the",
+        "* power-up testbenches show the real ramp. With only the latches given, ngspice fell back to gmin",
+        "* stepping at fs_cold (up to 18 minutes for the operating point) and left the replica column's",
+        "* off cells or the output latches balanced, so every node that the idle macro sets is given.",
     ]
-    lines += control_idle(ce, we)
-    lines += power_idle()
+    levels = idle_levels(pins)
+    lines += [f".nodeset v({node})={'{vdd}' if level else '0'}" for node, level in sorted(levels.items())]
     lines.append("* CELLS")
     for (row, column), value in sorted(cells.items()):
         high, low = ("q", "qb") if value else ("qb", "q")
