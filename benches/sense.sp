@@ -206,13 +206,14 @@ reset
 * second steps by a nominal slope, and each later one by the secant through
 * the last two passes. A polarity has converged once its next step is under
 * 1.5 uA, where the split's curvature moves the secant's flip current by under
-* 0.06 uA, so the margin's resolution is 0.1 uA. Every pass reads both
-* polarities and stops 50 ps after the second decision. The first pass does
-* not know that time in advance, so it pauses at the second wordline and at
-* the second SAE and then runs on to it. A pause must come after the last
-* corner of the inputs. Paused at the second clock edge, the first pass moved
-* flip0 by up to 0.3 uA, probably because ngspice resumes with other
-* breakpoints.
+* 0.06 uA, so the search's resolution is 0.1 uA. The 50 ps largest step
+* adds its own error: a 25 ps step moved a flip current by 0.17 uA at tt and
+* 0.08 uA at sf_hot. Every pass reads both polarities and stops 50 ps after
+* the second decision. The first pass does not know that time in advance, so
+* it pauses at the second wordline and at the second SAE and then runs on to
+* it. A pause must come after the last corner of the inputs. Paused at the
+* second clock edge, the first pass moved flip0 by up to 0.3 uA, probably
+* because ngspice resumes with other breakpoints.
 let gain = 0.036/1u
 let step_limit = 1.5u
 let low_limit = -20u

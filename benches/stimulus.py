@@ -314,9 +314,8 @@ def latch_levels(pins):
     levels.update({f"{POWER}.{node}": level for node, level in POWER_LATCHES.items()})
     for cell in REPLICA_OFF_CELLS:
         levels.update({f"{CONTROL}.xrc{cell}.q": 1, f"{CONTROL}.xrc{cell}.qb": 0})
-    # The output latch holds Q low. Its nodes are named as in the extracted slice.
     for bit in range(BITS):
-        levels.update({f"{MACRO}.xslice{bit}.xlat_x": 0, f"{MACRO}.xslice{bit}.xlat_xb": 1})
+        levels.update({f"{MACRO}.xslice{bit}.xlat.x": 0, f"{MACRO}.xslice{bit}.xlat.xb": 1})  # Q low
     return levels
 
 
@@ -346,13 +345,8 @@ def read_netlists():
 
 
 def flatten(circuits, cell, prefix, nets, devices):
-    """Append the devices of cell as (kind, node, gate, node); kind n, p or r (always on).
-
-    Inside the bit slice the names follow its extraction, xlat_x for the
-    node x of instance XLAT.
-    """
+    """Append the devices of cell as (kind, node, gate, node); kind n, p or r (always on)."""
     _, body = circuits[cell]
-    joiner = "_" if cell == "bit_slice" else "."
 
     def net(node):
         return nets.get(node, prefix + node.lower())
@@ -364,7 +358,7 @@ def flatten(circuits, cell, prefix, nets, devices):
             devices.append(("n" if "nfet" in model else "p", net(nodes[0]), net(nodes[1]), net(nodes[2])))
         elif model in circuits and model != "array":
             inner = dict(zip(circuits[model][0], [net(node) for node in nodes]))
-            flatten(circuits, model, prefix + name.lower() + joiner, inner, devices)
+            flatten(circuits, model, prefix + name.lower() + ".", inner, devices)
 
 
 def switch_levels(devices, fixed, latches, passes=200):
@@ -410,6 +404,15 @@ def idle_levels(pins):
     return {node: level for node, level in levels.items() if node not in fixed and node not in supplies}
 
 
+# Inside the slices only the nets between their blocks are given. The drawn
+# slice's extraction names a block's own node xlat_x where the schematic has
+# xlat.x, and ngspice voids a run whose nodeset with {vdd} names a missing node
+# (a plain number only warns). The output latch is steered by its low side
+# under the extracted name.
+def in_slice_block(node):
+    return node.startswith(f"{MACRO}.xslice") and node.count(".") > 2
+
+
 def pin_levels(program):
     """Every input pin but CLK and SLEEP at time 0, by name."""
     levels = {"CE": windowed_changes(program, lambda c: int(c.ce))[0],
@@ -440,7 +443,9 @@ def initial_conditions(cells, pins=IDLE_PINS):
         "* off cells or the output latches balanced, so every node that the idle macro sets is given.",
     ]
     levels = idle_levels(pins)
-    lines += [f".nodeset v({node})={'{vdd}' if level else '0'}" for node, level in sorted(levels.items())]
+    lines += [f".nodeset v({node})={'{vdd}' if level else '0'}" for node, level in sorted(levels.items())
+              if not in_slice_block(node)]
+    lines += [f".nodeset v({MACRO}.xslice{bit}.xlat_x)=0" for bit in range(BITS)]
     lines.append("* CELLS")
     for (row, column), value in sorted(cells.items()):
         high, low = ("q", "qb") if value else ("qb", "q")

@@ -1,5 +1,8 @@
+import re
+
 import pytest
 
+import gen_decks
 import stimulus as st
 from gen_decks import read_program
 
@@ -71,3 +74,10 @@ def test_decks_give_the_pins_levels_at_time_0():
     program = read_program()
     assert st.pin_levels(program) == READ_PINS
     assert st.initial_levels(program) == (1, 1)
+
+
+def test_every_nodeset_with_vdd_names_a_node_of_both_slice_views():
+    nodes = {node for device in st.macro_devices() for node in (device[1], device[2], device[3]) if node}
+    for name, build in gen_decks.DECKS.items():
+        for node in re.findall(r"^\.nodeset v\(([^)]+)\)=\{vdd\}", build(), re.M):
+            assert node in nodes and not st.in_slice_block(node), (name, node)
