@@ -235,6 +235,26 @@ Testbenches of the read path
   the 23 GB machine was ended by the kernel's out-of-memory killer. No more
   than eight runs may share the machine, which is what `signoff run` uses
   on 8 cores.
+- **Sense samples cost 20 to 30 s each.** Its first pass spent about 8 s
+  in gmin stepping at the operating point, on 144 ``.ic`` nodes, and every
+  later pass reloaded the circuit after ``alterparam``. The control block's
+  latches are now steered to idle by nodesets with HOLD high at the
+  operating point, only each cell's q node gets an ``.ic``, the injected
+  currents are the values of two sources that ``alter`` sets between
+  passes, and the first pass stops 50 ps after its second decision. The
+  margins moved by at most 0.034 uA on 30 compared samples.
+- **A latch metastable at the operating point.** With HOLD taken away and
+  the latches set by nodesets alone, the access latch settled at its
+  balance point (0.78 V) at ss and 105 C in one sample. An access was in
+  flight at time 0, SAE came 0.66 ns early and the margin read 6.79 uA
+  instead of 3.84 uA. HOLD stays high at the operating point.
+- **Sense figure tied to the step limit.** A largest step of 100 to 500 ps
+  instead of 50 ps moved a flip current by 0.55 to 0.64 uA at tt, and
+  25 ps moved it by 0.17 uA, which is more than the search's 0.1 uA
+  resolution. The step stays at 50 ps. Pausing the first pass at the
+  second clock edge moved the other flip current by up to 0.34 uA, so it
+  pauses only after the inputs' last corner, where the figures are
+  unchanged.
 
 Self-test controller and its testbenches
 ----------------------------------------
@@ -273,13 +293,19 @@ Whole-macro testbenches
 - **gmin stepping in every run.** With the new power switch, and with the
   control block's latches forced by ``.ic``, ngspice's operating point fell
   back to gmin stepping, which took about 80 s of a 190 s energy run. The
-  decks now steer the latches of both blocks to idle by ``.nodeset``, and
-  the same run takes 111 s with the same read energy. At fs_cold the read
-  and wake testbenches still fall back to gmin stepping (715 and 1,217 s in
-  the CI run of 2f9670a, against about 200 and 300 s elsewhere). An
-  operating point of the same read deck at fs_cold without the transient's
-  ``.ic`` converged in 21 s, so the cells' initial conditions are the next
-  place to look. This stays open with CI's cost.
+  decks then steered the latches of both blocks to idle by ``.nodeset``,
+  which cured tt, but at fs_cold the operating point alone still took
+  660 s of the read run, 1,078 s of the wake run and 109 to 176 s of the
+  march, write and energy runs. Each iteration of a transient's operating
+  point is costly here, because ngspice clears the row of every ``.ic``
+  node by a search over all nodes. With only the latches given, the
+  replica column's off cells and the output latches also sat balanced
+  (q at 0.68 V at tt). The decks now give a nodeset to every node that the
+  idle macro sets, from a switch-level pass over the netlists of spice/ at
+  the pins' levels at time 0. VDDP and its branches are left out, because
+  held at VDD they sent the read at tt back into gmin stepping. At fs_cold
+  the read then took 225 s, the wake 386 s and the march 956 s, against
+  915, 1,422 and 1,166 s, with the same figures.
 - **Standby taken before it had settled.** The model's standby current
   came from a 1.2 ns window while the data lines still drained, 2.0 uA at
   tt. In a settled run the slice's standby read 0.02 uA after 200 ns only
