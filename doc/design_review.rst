@@ -432,10 +432,13 @@ signoff/pending with the rest of D7.
        check.
      - CI on a clean clone under ``time``: 281 core-minutes for 2f9670a (2,760 s on
        8 cores), down from 363 but over the 200 of the budget, so this stays
-       open. The sense testbench (67), march (60), wake (49, of which 20 at
-       fs_cold, where the operating point still falls back to gmin stepping)
-       and read (33) are the largest shares, with each testbench's
-       share in the README.
+       open. Since then every whole-macro testbench steers each node of the
+       idle macro by a nodeset, so no operating point falls back to gmin
+       stepping (the fs_cold read took 245 s against 715 s), and the sense
+       testbench reloads no circuit between passes. The CI run of f846c21
+       still had used 259 core-minutes by its run folders before its last
+       testbenches ended (march 75, sense 65, wake 36, read 25), with each
+       testbench's share in the README.
    * - D8
      - The slice's own testbench reads a 1 as 0 at ss_cold. The duty-cycle
        part of the read testbench printed reads that did not switch Q as

@@ -171,37 +171,43 @@ which CI prints.
 Run times
 ---------
 
-`time bash .ci/run` on the clean clone of 2f9670a took 2,760 s of wall time
-on 8 cores and used 281 core-minutes (user 274.7, system 6.4). That is over
-the budget of 200 core-minutes, which a 2-core machine needs to end inside
-120 minutes, so CI's cost stays open (the clone of 1442bf4 used 363). The
-table gives each testbench's core-minutes in that run, summed over its runs
-from their run folders' file times (each ngspice run is one thread). Each
-whole-macro ngspice run holds about 2.5 GB, so eight at once need about
-20 GB of the machine's 23 GB. A first attempt at this CI run was stopped
-and started again, because two more runs beside it ran the machine out of
-memory and the kernel ended one of CI's march runs.
+CI's CPU time is still over its budget of 200 core-minutes, which a 2-core
+machine needs to end inside 120 minutes, so ci_cost stays in
+signoff/pending. The CI run of f846c21 (`/usr/bin/time -v bash .ci/run` on
+a clean clone with an empty HOME, 8 cores, 2026-12-25) had used 259
+core-minutes by its run folders' file times before its co-simulation,
+model read and faults had ended. The table gives each testbench's share
+from those file times (each ngspice run is one thread). The earlier run of
+2f9670a used 281 core-minutes under `time`.
 
-| testbench | simulated | runs | seconds per run | core-minutes |
-|---|---|---|---|---|
-| sense | 2 passes of at most 9.7 ns | 6 x 30 samples | 15 to 34 | 67.2 |
-| march | 671 ns | 5 | 640 to 884 (fs_cold) | 59.9 |
-| wake | 381 ns, three 50 ns sleeps | 6 | 283 to 1,217 (fs_cold) | 48.5 |
-| read | 181 ns | 6 | 191 to 715 (fs_cold) | 32.7 |
-| write | 111 ns | 5 | 141 to 225 | 14.5 |
-| cosim | 600 ns with the controller in Icarus | 1 (tt) | 859 | 14.3 |
-| power_up_slow, power_up_fast | 2.16 us, 116 ns | 3 + 3 | 159 to 170, 96 to 99 | 13.1 |
-| model | block decks and the whole-macro read | 1 (tt) | 449 | 7.5 |
-| faults | conveyor, read at ss 105 C, controller | 150 + 1 + 1 | | 6.0 |
-| conveyor, snm | DC | 2 x 150 | 1 to 2 | 5.3 |
-| sleep_phase | 24 passes of the power switch and control block | 3 | 77 to 78 | 3.9 |
-| leak, energy | 1.6 us, 81 ns | 1 + 1 | 202, 111 | 5.2 |
-| flow, bist, bit slice, tests, layout | | | | about 8 |
+| testbench | simulated | runs | seconds per run, f846c21 | core-minutes, f846c21 | 2f9670a |
+|---|---|---|---|---|---|
+| march | 671 ns | 5 | 849 to 957 | 75.4 | 59.9 |
+| sense | 2 passes of at most 9.5 ns | 6 x 30 samples | up to 41 | 64.6 | 67.2 |
+| wake | 381 ns, three 50 ns sleeps | 6 | up to 379 | 35.6 | 48.5 |
+| read | 181 ns | 6 | 218 to 272 (fs_cold 245) | 24.8 | 32.7 |
+| write | 111 ns | 5 | 164 to 190 | 15.0 | 14.5 |
+| power_up_slow, power_up_fast | 2.16 us, 116 ns | 3 + 3 | up to 226, up to 131 | 17.1 | 13.1 |
+| sleep_phase, conveyor, snm, leak, energy | | | | 17.7 | 14.4 |
 
-The fs_cold runs of read and wake took two to four times as long as at the
-other corners, because their operating point fell back to gmin stepping
-there. The decks steer the latches of the control block and the power
-switch to idle by nodesets, which removed the gmin stepping at tt and cut
-an energy run from 193 to 111 s. Beyond that, the sense testbench (two
-transient passes a sample, each about 10 s) and the march are the largest
-shares left.
+What changed since 2f9670a:
+
+- Every whole-macro testbench gives a nodeset to each node that the idle
+  macro sets, so its operating point no longer falls back to gmin
+  stepping. At fs_cold the operating point alone had taken 660 s of the
+  read run and 1,078 s of the wake run; the read now takes 245 s there.
+- The sense testbench sets only each cell's q node by ``.ic``, starts with
+  its control block steered to idle, changes the injected current by
+  ``alter`` without reloading the circuit and stops its first pass after
+  the second decision. A run alone takes 12 to 24 s instead of 18 to 32 s,
+  with the margins within 0.034 uA of the old testbench's on 30 samples.
+  With eight runs at once it still took about 21 s a run.
+
+Eight whole-macro runs at once slow each other: the march took 849 to
+957 s a corner here against 640 to 884 s in the run of 2f9670a, and a read
+at tt took 213 s alone against 259 s in CI. Each whole-macro ngspice run
+holds about 2.5 GB, about 0.85 MB a transistor, because the kit's models
+give each device its own model cards. Eight at once need about 21 GB of
+the machine's 23 GB, so nothing else may run beside CI: a first attempt at
+this CI run was stopped because other runs beside it ran the machine out
+of memory and the kernel ended its march runs.
