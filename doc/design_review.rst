@@ -436,8 +436,8 @@ signoff/pending with the rest of D7.
        idle macro by a nodeset, so no operating point falls back to gmin
        stepping (the fs_cold read took 245 s against 715 s), and the sense
        testbench reloads no circuit between passes. The CI run of f846c21
-       still had used 259 core-minutes by its run folders before its last
-       testbenches ended (march 75, sense 65, wake 36, read 25), with each
+       still used 287 core-minutes under ``time`` (march 75, sense 65, wake
+       36, read 25 by the run folders), with each
        testbench's share in the README.
    * - D8
      - The slice's own testbench reads a 1 as 0 at ss_cold. The duty-cycle

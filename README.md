@@ -174,10 +174,11 @@ Run times
 CI's CPU time is still over its budget of 200 core-minutes, which a 2-core
 machine needs to end inside 120 minutes, so ci_cost stays in
 signoff/pending. The CI run of f846c21 (`/usr/bin/time -v bash .ci/run` on
-a clean clone with an empty HOME, 8 cores, 2026-12-25) had used 259
-core-minutes by its run folders' file times before its co-simulation,
-model read and faults had ended. The table gives each testbench's share
-from those file times (each ngspice run is one thread). The earlier run of
+a clean clone with an empty HOME, 8 cores, 2026-12-25) exited 0 after
+2,970 s with SIGNOFF OPEN for both configurations, 31 of 32 items of the
+macro met and every fault caught. It used 287 core-minutes (user 16,740 s,
+system 486 s). The table gives each testbench's share from its run
+folders' file times (each ngspice run is one thread). The earlier run of
 2f9670a used 281 core-minutes under `time`.
 
 | testbench | simulated | runs | seconds per run, f846c21 | core-minutes, f846c21 | 2f9670a |
