@@ -462,3 +462,10 @@ signoff/pending with the rest of D7.
        tt and 24.9 uA at ff_hot with the clock stopped, 19.9 and 50.7 uA with
        it running and CE low. The model's standby parameter reads 0.052 uA
        at tt. The datasheet states both.
+   * - D10
+     - At ff, 1.98 V, -40 C an 8 ns low phase reads as a stopped clock.
+       CLK held high never sleeps.
+     - serious
+     - The datasheet bounds SLEEP to low phases up to 5.0 ns and CLK
+       stopped low.
+     - No testbench.

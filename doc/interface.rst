@@ -123,8 +123,9 @@ Sleep
 - ``SLEEP`` passes a latch that is open while ``CLK`` is high, and ``HOLD``
   is set and cleared only while ``CLK`` is low, so ``SLEEP`` is sampled at
   the falling edge and ``HOLD`` moves half a period from the edge that
-  starts an access. Once the clock is detected stopped (a low phase longer
-  than 9.5 to 17 ns) the latch is held open.
+  starts an access. Once the clock is detected stopped (no edge for 9.5 to
+  17 ns after ``SLEEP`` falls, sooner from a falling ``CLK`` edge) the latch
+  is held open.
 - ``HOLD`` rises once ``SLEEP`` and the sampled ``SLEEP`` are high and
   ``IDLE`` shows no access in flight.
 - While ``HOLD`` is high the wordlines are clamped low on VDD, ``WLEN`` is

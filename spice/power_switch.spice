@@ -38,8 +38,10 @@ Xclock_g_p clock_g clock_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.48
 * the moment the gate opens, and is cleared by CLK high, by the gate and by
 * the power-on reset. The long device sits on clock_run, which is static
 * while awake, so the clock edges draw no channel charge from stop_slow1.
-* The two stages must outlast the 8 ns low phase of a 20 % duty clock at
-* ff_hot (9.5 ns there, 17 ns at ss and 105 C).
+* The L = 4 um timers conduct more at high supply and at cold. The two stages
+* outlast a 5.0 ns low phase at ff, 1.98 V and -40 C but not an 8 ns one, and
+* from SLEEP falling with the clock stopped they take 9.5 ns at ff_hot and
+* 17 ns at ss and 105 C.
 Xstop1_clock stop_slow1 clock_b stop1_mid1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 Xstop1_run stop1_mid1 clock_run stop1_mid2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 Xstop1_por stop1_mid2 por_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42

@@ -82,9 +82,8 @@ Timing
 | input hold after rising CLK | 0.5 ns | as above |
 | minimum CLK high | 2.0 ns | read and write testbenches, 20 % duty cycles |
 | minimum CLK low | 5.0 ns | the shortest low phase that the testbenches drive |
-| SLEEP rising or falling | at any time, sampled at the falling CLK edge | sleep_phase testbench, 24 cases around a rising edge |
+| SLEEP rising or falling | at any time while CLK runs with low phases of at most 5.0 ns, sampled at the falling CLK edge; otherwise CE low at the first rising CLK edge after SLEEP rises | sleep_phase testbench, 24 cases around a rising edge |
 | clock restart after a wake with the clock stopped | 21 ns or more after SLEEP falls | wake testbench, third sleep |
-| longest CLK low phase of a running clock | 8 ns | power_switch block testbench, low-time detector at ff_hot |
 
 Read access from the rising CLK edge to Q at 50 %, extracted, CI run of
 2f9670a:
@@ -106,14 +105,22 @@ at ss_cold and ss, hot.
 Sleep
 -----
 
-SLEEP may rise or fall at any time. The power switch samples it at the
-falling CLK edge, so an access taken at a rising edge runs whole when SLEEP
-was still low at the falling edge before it, and is not started when SLEEP
-was high there. HOLD then rises in the low phase once the access has ended.
-With the clock stopped, sleep is entered at once. While asleep, the header
-is off, the periphery rail VDDP falls to VSS, the wordlines are clamped low,
-Q is held low and the clock is gated at the power switch's input. The array
-keeps all 256 bits on VDD.
+While CLK runs with low phases of at most 5.0 ns, SLEEP may rise or fall at
+any time. The power switch samples it at the falling CLK edge, so an access
+taken at a rising edge runs whole when SLEEP was still low at the falling
+edge before it, and is not started when SLEEP was high there. HOLD then
+rises in the low phase once the access has ended.
+
+A longer low phase can count as a stopped clock at fast, cold corners, and
+SLEEP then acts at once. At ff, 1.98 V, -40 C with 8 ns low phases, a write
+whose edge came 0.5 ns after SLEEP rose was dropped. With such a clock, or a
+stopped one, CE must be low at the first rising edge after SLEEP rises.
+With the clock stopped low, sleep is entered at once. With CLK held high,
+sleep is not entered and the periphery stays powered.
+
+While asleep, the header is off, the periphery rail VDDP falls to VSS, the
+wordlines are clamped low, Q is held low and the clock is gated at the power
+switch's input. The array keeps all 256 bits on VDD.
 
 After SLEEP falls, the header turns on, weak stage first. A detector on VDD
 sees VDDP reach its level, turns on the strong stage and lets HOLD fall at
@@ -121,7 +128,7 @@ the next falling CLK edge. The first access is taken at the rising edge
 after that. With the clock stopped, HOLD falls once VDDP is ready and the
 low-time detector has seen no edge for 9.5 to 17 ns, and the clock must then
 restart 21 ns or more after SLEEP falls, so that its first edge does not meet
-the release. A low phase longer than 8 ns counts as a stopped clock.
+the release.
 
 The wake time, from SLEEP falling to the first correct read at the worst of
 the bench's three wake cases, is given below with the run that made it. All
